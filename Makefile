@@ -1,0 +1,47 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLIST_DIR := build/netlist
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+CONFIG := signoff/jewel_tank.toml
+CONFIGS ?= $(CONFIG)
+PYTHON ?= python3
+BENCH ?= function
+CORNER ?= tt
+
+.PHONY: all netlist symbols test sim signoff demo check pending clean
+
+all: netlist rtl
+
+netlist: $(CELLS:%=$(NETLIST_DIR)/%.spice)
+
+# xschem wants $HOME/.xschem, and undo in memory when many runs start at once
+$(NETLIST_DIR)/%.spice: xschem/%.sch
+	@mkdir -p $(NETLIST_DIR) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(NETLIST_DIR) $<
+	@test -s $@
+
+symbols:
+	for cell in $(CELLS); do awk -f /usr/local/share/xschem/make_sym.awk 150 $(CURDIR)/xschem/$$cell.sch; done
+
+include mk/rtl.mk
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: all
+	signoff run $(CONFIG)
+
+demo: all
+	signoff sim $(CONFIG) function --corner tt
+
+pending:
+	@cat signoff/pending
+
+check: all test
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

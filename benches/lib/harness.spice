@@ -1,0 +1,52 @@
+* the whole analog top in its bench: supply, references, pins, load and start-up kick
+* expects .param vdd band capcode vtune kick_ns, and the nets osc_on_drive and t0_drive to t3_drive
+
+* amplitude reference, below the detector bench's 1.46 V because the tank's
+* common-mode ripple at twice the carrier flattens each single-ended crest
+.param vtarget=1.40
+
+* supplies, the ip apart from the divider load
+vsupply vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* references
+iiref vdd_bench iref 20u
+vbias_source vbias_ref 0 1.2
+rbias_source vbias_ref vbias 200
+vtarget_source vtarget_ref 0 {vtarget}
+rtarget_source vtarget_ref vtarget 200
+vtune_source vtune_ref 0 {vtune}
+rtune_source vtune_ref vtune 1k
+
+* band and capacitor code pins
+vband_source band_ref 0 {vdd*band}
+rband_source band_ref band 1k
+vc0_source c0_ref 0 {vdd*(capcode-2*floor(capcode/2))}
+vc1_source c1_ref 0 {vdd*(floor(capcode/2)-2*floor(capcode/4))}
+vc2_source c2_ref 0 {vdd*(floor(capcode/4)-2*floor(capcode/8))}
+vc3_source c3_ref 0 {vdd*floor(capcode/8)}
+rc0_source c0_ref c0 1k
+rc1_source c1_ref c1 1k
+rc2_source c2_ref c2 1k
+rc3_source c3_ref c3 1k
+
+* 32 MHz bench clock
+vclock_source clock_ref 0 pulse(0 {vdd} 5n 100p 100p 15.525n 31.25n)
+rclock_source clock_ref clock 50
+xclock_buffer clock 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__buf_2
+
+* tail code and osc_on through kit buffers, as the calibration logic drives them
+xosc_on_buffer osc_on_drive 0 0 vdd vdd osc_on sky130_fd_sc_hd__buf_2
+xt0_buffer t0_drive 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2
+xt1_buffer t1_drive 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
+xt2_buffer t2_drive 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
+xt3_buffer t3_drive 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
+
+* device under test and the divider input it drives
+xdut vdd 0 vtune band c0 c1 c2 c3 t0 t1 t2 t3 osc_on iref vbias vtarget clk above outp outn jewel_tank
+xdivider outp outn vdd_bench 0 divider_load
+
+* start-up kick of about 1 mV on the primary, standing in for the noise a transient lacks
+vkick kick_p kick_n pulse(0 1 {kick_ns*1n} 20p 20p 40p 1)
+rkick_p kick_p xdut.p1 100k
+rkick_n kick_n xdut.n1 100k

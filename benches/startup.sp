@@ -1,0 +1,22 @@
+startup: base current alone, weakest tank, 100 ns after the kick
+.param vdd=1.8 band=0 capcode=15 vtune=0.3 kick_ns=2
+.option num_threads=1
+.include $ROOT/spice/jewel_tank.spice
+.include $ROOT/spice/transformer.spice
+.include $ROOT/benches/lib/divider_load.spice
+.include $ROOT/benches/lib/harness.spice
+
+* tail code 0, oscillator on before the kick
+vosc_on osc_on_drive 0 pwl(0 0 1n 0 1.1n {vdd})
+vt0 t0_drive 0 0
+vt1 t1_drive 0 0
+vt2 t2_drive 0 0
+vt3 t3_drive 0 0
+
+.control
+save v(xdut.p1) v(xdut.n1)
+tran 4p 102n 0 8p
+set wr_singlescale
+wrdata startup.txt v(xdut.p1)-v(xdut.n1)
+.endc
+.end

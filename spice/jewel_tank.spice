@@ -1,0 +1,21 @@
+* jewel-tank, dual-band transformer-coupled lc vco
+.subckt jewel_tank vdd vss vtune band c0 c1 c2 c3 t0 t1 t2 t3 osc_on iref vbias vtarget clk above outp outn
+
+* resonator
+xtransformer p1 n1 vdd p2 n2 vdd transformer
+xbank1 p1 n1 c0 c1 c2 c3 vss cap_bank
+xbank2 p2 n2 c0 c1 c2 c3 vss cap_bank
+xvaractor1 p1 n1 vtune vbias vss varactor_pair
+xvaractor2 p2 n2 vtune vbias vss varactor_pair
+
+* gm1 and gm2 with their tails
+xcore p1 n1 p2 n2 tail1 tail2 band vdd vss vco_core
+xdac vdd vss iref osc_on band t0 t1 t2 t3 tail1 tail2 vbn tail_dac
+
+* amplitude detection
+xdetector vdd vss p1 n1 vbias vtarget vbn det rep peak_detector
+xcomparator vdd vss clk det rep above strongarm
+
+* output
+xbuffer vdd vss p1 n1 vbn outp outn output_buffer
+.ends jewel_tank

@@ -1,0 +1,110 @@
+import numpy as np
+import pytest
+
+from jewel_tank import post
+from jewel_tank.measure import WaveformError
+
+
+def sine(time, amplitude, frequency, phase_deg=0.0):
+    return amplitude * np.sin(2 * np.pi * frequency * time + np.radians(phase_deg))
+
+
+# overlap of tuning ranges
+
+def test_overlap_of_touching_ranges():
+    ranges = [(3.9, 4.3), (4.25, 4.6), (4.55, 5.1)]
+    assert post.overlap_mhz(ranges, (4.0, 5.0)) == pytest.approx(50.0)
+
+
+def test_overlap_counts_a_gap_negative():
+    ranges = [(3.9, 4.3), (4.32, 4.6), (4.55, 5.1)]
+    assert post.overlap_mhz(ranges, (4.0, 5.0)) == pytest.approx(-20.0)
+
+
+def test_overlap_is_the_least_in_either_order():
+    ranges = [(3.9, 4.3), (4.2, 4.6), (4.59, 5.1)]
+    assert post.overlap_mhz(ranges, (4.0, 5.0)) == pytest.approx(10.0)
+    assert post.overlap_mhz(list(reversed(ranges)), (4.0, 5.0)) == pytest.approx(10.0)
+
+
+def test_overlap_ignores_ranges_outside_the_span():
+    ranges = [(3.5, 3.6), (3.7, 4.6), (4.5, 5.2), (5.4, 5.5)]
+    assert post.overlap_mhz(ranges, (4.0, 5.0)) == pytest.approx(100.0)
+
+
+def test_overlap_of_one_range_fails():
+    with pytest.raises(WaveformError):
+        post.overlap_mhz([(3.8, 5.2)], (4.0, 5.0))
+
+
+# phase between windings
+
+def test_phase_of_antiphase_winding():
+    time = np.linspace(0, 4e-9, 4001)
+    reference = sine(time, 0.3, 4.8e9)
+    assert abs(post.phase_deg(time, reference, -reference)) == pytest.approx(180.0, abs=0.5)
+
+
+def test_phase_sign_of_a_lagging_winding():
+    time = np.linspace(0, 4e-9, 4001)
+    reference = sine(time, 0.3, 4.2e9)
+    assert post.phase_deg(time, reference, sine(time, 0.3, 4.2e9, -30.0)) == pytest.approx(-30.0, abs=0.5)
+    assert post.phase_deg(time, reference, sine(time, 0.3, 4.2e9, 30.0)) == pytest.approx(30.0, abs=0.5)
+
+
+# edges, purity and device voltage
+
+def test_rising_edge_is_interpolated():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    assert post.rising_edge_s(time, np.array([0.0, 0.0, 1.8, 1.8]), 0.9) == pytest.approx(1.5e-9)
+
+
+def test_missing_edge_fails():
+    time = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(WaveformError, match="rising edge"):
+        post.rising_edge_s(time, np.zeros(3), 0.9)
+
+
+def test_purity_looks_for_the_other_mode_on_the_band_side():
+    time = np.linspace(0, 100e-9, 40001)
+    carrier = 4.5e9
+    above = sine(time, 0.3, carrier) + sine(time, 0.003, carrier * post.MODE_RATIO)
+    below = sine(time, 0.3, carrier) + sine(time, 0.03, carrier / post.MODE_RATIO)
+    assert post.purity_db(time, above, 0, 100e-9, carrier, high_band=False) == pytest.approx(40.0, abs=0.5)
+    assert post.purity_db(time, below, 0, 100e-9, carrier, high_band=True) == pytest.approx(20.0, abs=0.5)
+    assert post.purity_db(time, above, 0, 100e-9, carrier, high_band=True) > 60.0
+
+
+def test_device_voltage_includes_ground():
+    time = np.linspace(0, 1e-9, 11)
+    data = {"time": time}
+    for name in post.CORE_NODES:
+        data[name] = np.full_like(time, 1.0)
+    data["p1"] = np.full_like(time, 2.2)
+    data["tail2"] = np.full_like(time, -0.3)
+    assert post.largest_device_voltage(data) == pytest.approx(2.5)
+    data["tail2"] = np.full_like(time, 0.5)
+    assert post.largest_device_voltage(data) == pytest.approx(2.2)
+
+
+# start-up amplitude
+
+def test_startup_amplitude_of_a_dead_oscillator(tmp_path):
+    time = np.linspace(0, 102e-9, 5001)
+    np.savetxt(tmp_path / "startup.txt", np.column_stack([time, 1e-4 * np.exp(-time / 20e-9)]))
+    assert post.startup(tmp_path)["amp_v"] < 1e-5
+
+
+def test_startup_amplitude_of_a_running_oscillator(tmp_path):
+    time = np.linspace(0, 102e-9, 200001)
+    np.savetxt(tmp_path / "startup.txt", np.column_stack([time, sine(time, 0.45, 4.1e9)]))
+    assert post.startup(tmp_path)["amp_v"] == pytest.approx(0.45, rel=0.01)
+
+
+def test_missing_waveform_fails(tmp_path, capsys):
+    assert post.main(["startup", str(tmp_path)]) == 1
+    assert "no such wrdata file" in capsys.readouterr().err
+
+
+def test_unknown_bench_fails(capsys):
+    assert post.main(["nobench"]) == 2

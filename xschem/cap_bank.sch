@@ -1,0 +1,125 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {unit cap of about 20 fF per side, repeated 1 2 4 8 times for matching} -400 -400 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -100 0 0 {name=p1 lab=p}
+C {iopin.sym} -400 -60 0 0 {name=p2 lab=n}
+C {ipin.sym} -400 -20 0 0 {name=p3 lab=c0}
+C {ipin.sym} -400 20 0 0 {name=p4 lab=c1}
+C {ipin.sym} -400 60 0 0 {name=p5 lab=c2}
+C {ipin.sym} -400 100 0 0 {name=p6 lab=c3}
+C {iopin.sym} -400 140 0 0 {name=p7 lab=vss}
+T {bit 0} 0 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=C0a model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -230 0 0 {name=l8 lab=p}
+C {lab_pin.sym} 0 -170 0 0 {name=l9 lab=a0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=C0b model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 -230 0 0 {name=l10 lab=n}
+C {lab_pin.sym} 300 -170 0 0 {name=l11 lab=b0}
+C {sky130_fd_pr/nfet_01v8.sym} 150 0 0 0 {name=M0 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 170 -30 0 0 {name=l12 lab=a0}
+C {lab_pin.sym} 130 0 0 0 {name=l13 lab=c0}
+C {lab_pin.sym} 170 30 0 0 {name=l14 lab=b0}
+C {lab_pin.sym} 170 0 0 0 {name=l15 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=R0a W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 220 0 0 {name=l16 lab=a0}
+C {lab_pin.sym} 0 280 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} -20 250 0 0 {name=l18 lab=vss}
+T {dc path to ground, 21k keeps it off the tank} 40 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 250 0 0 {name=R0b W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 220 0 0 {name=l19 lab=b0}
+C {lab_pin.sym} 300 280 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} 280 250 0 0 {name=l21 lab=vss}
+C {capa.sym} 500 0 0 0 {name=cw_a0 value=1f}
+C {lab_pin.sym} 500 -30 0 0 {name=l22 lab=a0}
+C {lab_pin.sym} 500 30 0 0 {name=l23 lab=vss}
+C {capa.sym} 650 0 0 0 {name=cw_b0 value=1f}
+C {lab_pin.sym} 650 -30 0 0 {name=l24 lab=b0}
+C {lab_pin.sym} 650 30 0 0 {name=l25 lab=vss}
+T {bit 1} 900 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=C1a model=cap_mim_m3_1 W=3.2 L=3.2 MF=2 spiceprefix=X}
+C {lab_pin.sym} 900 -230 0 0 {name=l26 lab=p}
+C {lab_pin.sym} 900 -170 0 0 {name=l27 lab=a1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -200 0 0 {name=C1b model=cap_mim_m3_1 W=3.2 L=3.2 MF=2 spiceprefix=X}
+C {lab_pin.sym} 1200 -230 0 0 {name=l28 lab=n}
+C {lab_pin.sym} 1200 -170 0 0 {name=l29 lab=b1}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 0 0 0 {name=M1 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1070 -30 0 0 {name=l30 lab=a1}
+C {lab_pin.sym} 1030 0 0 0 {name=l31 lab=c1}
+C {lab_pin.sym} 1070 30 0 0 {name=l32 lab=b1}
+C {lab_pin.sym} 1070 0 0 0 {name=l33 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 250 0 0 {name=R1a W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 220 0 0 {name=l34 lab=a1}
+C {lab_pin.sym} 900 280 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 880 250 0 0 {name=l36 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 250 0 0 {name=R1b W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 220 0 0 {name=l37 lab=b1}
+C {lab_pin.sym} 1200 280 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 1180 250 0 0 {name=l39 lab=vss}
+C {capa.sym} 1400 0 0 0 {name=cw_a1 value=2f}
+C {lab_pin.sym} 1400 -30 0 0 {name=l40 lab=a1}
+C {lab_pin.sym} 1400 30 0 0 {name=l41 lab=vss}
+C {capa.sym} 1550 0 0 0 {name=cw_b1 value=2f}
+C {lab_pin.sym} 1550 -30 0 0 {name=l42 lab=b1}
+C {lab_pin.sym} 1550 30 0 0 {name=l43 lab=vss}
+T {bit 2} 1800 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -200 0 0 {name=C2a model=cap_mim_m3_1 W=3.2 L=3.2 MF=4 spiceprefix=X}
+C {lab_pin.sym} 1800 -230 0 0 {name=l44 lab=p}
+C {lab_pin.sym} 1800 -170 0 0 {name=l45 lab=a2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -200 0 0 {name=C2b model=cap_mim_m3_1 W=3.2 L=3.2 MF=4 spiceprefix=X}
+C {lab_pin.sym} 2100 -230 0 0 {name=l46 lab=n}
+C {lab_pin.sym} 2100 -170 0 0 {name=l47 lab=b2}
+C {sky130_fd_pr/nfet_01v8.sym} 1950 0 0 0 {name=M2 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1970 -30 0 0 {name=l48 lab=a2}
+C {lab_pin.sym} 1930 0 0 0 {name=l49 lab=c2}
+C {lab_pin.sym} 1970 30 0 0 {name=l50 lab=b2}
+C {lab_pin.sym} 1970 0 0 0 {name=l51 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 250 0 0 {name=R2a W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 220 0 0 {name=l52 lab=a2}
+C {lab_pin.sym} 1800 280 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 1780 250 0 0 {name=l54 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2100 250 0 0 {name=R2b W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 220 0 0 {name=l55 lab=b2}
+C {lab_pin.sym} 2100 280 0 0 {name=l56 lab=vss}
+C {lab_pin.sym} 2080 250 0 0 {name=l57 lab=vss}
+C {capa.sym} 2300 0 0 0 {name=cw_a2 value=3f}
+C {lab_pin.sym} 2300 -30 0 0 {name=l58 lab=a2}
+C {lab_pin.sym} 2300 30 0 0 {name=l59 lab=vss}
+C {capa.sym} 2450 0 0 0 {name=cw_b2 value=3f}
+C {lab_pin.sym} 2450 -30 0 0 {name=l60 lab=b2}
+C {lab_pin.sym} 2450 30 0 0 {name=l61 lab=vss}
+T {bit 3} 2700 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -200 0 0 {name=C3a model=cap_mim_m3_1 W=3.2 L=3.2 MF=8 spiceprefix=X}
+C {lab_pin.sym} 2700 -230 0 0 {name=l62 lab=p}
+C {lab_pin.sym} 2700 -170 0 0 {name=l63 lab=a3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -200 0 0 {name=C3b model=cap_mim_m3_1 W=3.2 L=3.2 MF=8 spiceprefix=X}
+C {lab_pin.sym} 3000 -230 0 0 {name=l64 lab=n}
+C {lab_pin.sym} 3000 -170 0 0 {name=l65 lab=b3}
+C {sky130_fd_pr/nfet_01v8.sym} 2850 0 0 0 {name=M3 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2870 -30 0 0 {name=l66 lab=a3}
+C {lab_pin.sym} 2830 0 0 0 {name=l67 lab=c3}
+C {lab_pin.sym} 2870 30 0 0 {name=l68 lab=b3}
+C {lab_pin.sym} 2870 0 0 0 {name=l69 lab=vss}
+T {q of 30 at 5 GHz in series with the unit pair} 2890 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2700 250 0 0 {name=R3a W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2700 220 0 0 {name=l70 lab=a3}
+C {lab_pin.sym} 2700 280 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 2680 250 0 0 {name=l72 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3000 250 0 0 {name=R3b W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 220 0 0 {name=l73 lab=b3}
+C {lab_pin.sym} 3000 280 0 0 {name=l74 lab=vss}
+C {lab_pin.sym} 2980 250 0 0 {name=l75 lab=vss}
+C {capa.sym} 3200 0 0 0 {name=cw_a3 value=4f}
+C {lab_pin.sym} 3200 -30 0 0 {name=l76 lab=a3}
+C {lab_pin.sym} 3200 30 0 0 {name=l77 lab=vss}
+C {capa.sym} 3350 0 0 0 {name=cw_b3 value=4f}
+C {lab_pin.sym} 3350 -30 0 0 {name=l78 lab=b3}
+C {lab_pin.sym} 3350 30 0 0 {name=l79 lab=vss}
+T {fixed part} -400 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 400 0 0 {name=C4 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} -300 370 0 0 {name=l80 lab=p}
+C {lab_pin.sym} -300 430 0 0 {name=l81 lab=n}
+T {sets the top of the high band with 3 nH} -260 355 0 0 0.2 0.2 {}
