@@ -29,13 +29,13 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 sim: all
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/signoff/sim_$(BENCH)_$(CORNER) $(SIM_ARGS)
 
 signoff: all
 	signoff run $(CONFIG)
 
 demo: all
-	signoff sim $(CONFIG) function --corner tt
+	signoff sim $(CONFIG) function --corner tt --at band=0,1 --out build/signoff/demo
 
 pending:
 	@cat signoff/pending

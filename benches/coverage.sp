@@ -18,7 +18,7 @@ foreach band 0 1
       alterparam capcode=$code
       alterparam vtune=$tune
       reset
-      tran 3p 12n 0 3p
+      tran 3p 10n 0 3p
       wrdata coverage_{$band}_{$code}_{$tune}.txt v(xdut.p1)-v(xdut.n1) v(xdut.p2)-v(xdut.n2)
       destroy all
     end

@@ -17,7 +17,7 @@ from jewel_tank import measure, post  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 TUNE_RANGE = (0.3, 1.5)
 TUNE_START = 0.6
-TOLERANCE = 0.002
+TOLERANCE = 0.004
 SEARCH_STEPS = 3
 
 SEARCH_DECK = """\
@@ -33,12 +33,24 @@ edges search: band {band}, capacitor code {capcode}, tuning {vtune:.4f} V
 .include {root}/benches/lib/static_drive.spice
 .control
 save v(xdut.p1) v(xdut.n1)
-tran 3p 12n 0 3p
+tran 3p 10n 0 3p
 set wr_singlescale
 wrdata {name}.txt v(xdut.p1)-v(xdut.n1)
 .endc
 .end
 """
+
+
+def expand(path):
+    """Lines of a deck with the project's includes read in and $ROOT filled, as the sign-off tool runs decks."""
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith(str(ROOT)):
+            lines.extend(expand(Path(words[1])))
+        else:
+            lines.append(line)
+    return lines
 
 
 class Bench:
@@ -68,41 +80,58 @@ class Bench:
             header=self.header, netlist=self.netlist, root=ROOT))
         data = measure.read_wrdata(self.folder / f"{name}.txt", ("v1",), single_scale=True)
         time = data["time"]
-        return measure.frequency_hz(time, data["v1"], time[-1] - 4e-9, time[-1]) / 1e9
+        return measure.frequency_hz(time, data["v1"], time[-1] - 3e-9, time[-1]) / 1e9
 
     def search(self):
-        """Capacitor code by bisection at a fixed tuning voltage, then the voltage by secant steps."""
+        """Capacitor code by bisection at a fixed tuning voltage, then the voltage by regula falsi."""
         target = self.target_ghz
+        tried = []
+
+        def close_enough():
+            return abs(tried[-1][2] - target) <= TOLERANCE * target
+
+        def trial(code, vtune):
+            tried.append((code, vtune, self.frequency_ghz(code, vtune)))
+            return tried[-1][2]
+
         low, high = 0, 15
-        found = {}
         while low < high:
             code = (low + high) // 2
-            found[code] = self.frequency_ghz(code, TUNE_START)
-            if found[code] > target:
+            frequency = trial(code, TUNE_START)
+            if close_enough():
+                return tried[-1]
+            if frequency > target:
                 low = code + 1
             else:
                 high = code
         code = low
-        if code not in found:
-            found[code] = self.frequency_ghz(code, TUNE_START)
+        below = [point for point in tried if point[0] == code]
+        if not below:
+            trial(code, TUNE_START)
+            if close_enough():
+                return tried[-1]
+            below = [tried[-1]]
 
-        points = [(TUNE_START, found[code])]
-        other = TUNE_RANGE[1] if found[code] < target else TUNE_RANGE[0]
-        points.append((other, self.frequency_ghz(code, other)))
-        for _ in range(SEARCH_STEPS):
-            (v0, f0), (v1, f1) = points[-2], points[-1]
-            if abs(f1 - target) <= TOLERANCE * target or f1 == f0:
-                break
-            vtune = min(max(v1 + (target - f1) * (v1 - v0) / (f1 - f0), TUNE_RANGE[0]), TUNE_RANGE[1])
-            if vtune == v1:
-                break
-            points.append((vtune, self.frequency_ghz(code, vtune)))
-        vtune, frequency = min(points, key=lambda point: abs(point[1] - target))
-        return code, vtune, frequency
+        # frequency rises with the tuning voltage
+        if below[0][2] < target:
+            bracket = [(TUNE_START, below[0][2]), (TUNE_RANGE[1], trial(code, TUNE_RANGE[1]))]
+        else:
+            bracket = [(TUNE_RANGE[0], trial(code, TUNE_RANGE[0])), (TUNE_START, below[0][2])]
+        if (bracket[0][1] - target) * (bracket[1][1] - target) <= 0:
+            for _ in range(SEARCH_STEPS):
+                if close_enough():
+                    break
+                (v0, f0), (v1, f1) = bracket
+                vtune = v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+                frequency = trial(code, vtune)
+                if frequency < target:
+                    bracket[0] = (vtune, frequency)
+                else:
+                    bracket[1] = (vtune, frequency)
+        return min(tried, key=lambda point: abs(point[2] - target))
 
     def calibrate(self, capcode, vtune):
-        body = (ROOT / "benches" / "function.sp").read_text().replace("$ROOT", str(ROOT))
-        lines = body.splitlines()[1:]
+        lines = expand(ROOT / "benches" / "function.sp")[1:]
         if lines[-1].strip() != ".end":
             raise RuntimeError("benches/function.sp must end with .end")
         self.ngspice("function", "\n".join([

@@ -7,18 +7,21 @@ pushing: frequency change with the supply near 5.0 GHz, tail code 8
 .include $ROOT/benches/lib/harness.spice
 .include $ROOT/benches/lib/static_drive.spice
 
-* only the ip supply moves; pins and references stay at the corner's vdd
+* supply and logic pins move, the references stay
 .control
-save v(xdut.p1) v(xdut.n1)
+save v(xdut.p1) v(xdut.n1) v(vdd)
 set wr_singlescale
 op
 let supply_low = v(vdd) - 0.1
 let supply_high = v(vdd) + 0.1
-alter vsupply dc = $&supply_low
-tran 3p 12n 0 3p
+set supply_high_value = $&supply_high
+alter vsupply = $&supply_low
+alter vbench = $&supply_low
+tran 3p 10n 0 3p
 wrdata pushing_low.txt v(xdut.p1)-v(xdut.n1)
-alter vsupply dc = $&supply_high
-tran 3p 12n 0 3p
+alter vsupply = $supply_high_value
+alter vbench = $supply_high_value
+tran 3p 10n 0 3p
 wrdata pushing_high.txt v(xdut.p1)-v(xdut.n1)
 .endc
 .end

@@ -96,3 +96,23 @@ project's own runs are added at the end of the table, with the same columns.
        top (detector, comparator, buffer and divider load on the primary),
        with the tail code and osc_on held by static sources.
      - coverage and edges benches.
+   * - R10
+     - Found in this project's coverage run at tt. With Gm2 off, band 0 at
+       capcode 0 and 1.5 V started in the odd mode at 5.26 GHz. The winding
+       resistance is fixed, so the odd mode's impedance at the primary is
+       only about 1.3 times below the even mode's, not (1+k)/(1-k).
+     - serious
+     - A pfet_01v8 link between p1 and p2 and between n1 and n2, on in the
+       low band only. The even mode puts almost no voltage across it.
+     - coverage bench (``phase_low_error_deg``, ``low_band_top_ghz``) at
+       every corner; mode_purity row.
+   * - R11
+     - Found in this project's runs. In the low band the secondary is
+       passive, so its amplitude is loss-limited to about
+       kQ/sqrt(1+(kQ)^2) of the primary's, 0.78 to 0.84 at tt, below the
+       0.9 that R1's test asks for.
+     - minor
+     - None that keeps the range: a trim that lifts the ratio starts the odd
+       mode at capcode 0, and a link strong enough for 0.9 costs the top of
+       the high band. The ratio stays listed as unmet.
+     - coverage bench ``ratio_low_min``, listed in signoff/pending.

@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l10 lab=p1}
 C {lab_pin.sym} -20 0 0 0 {name=l11 lab=n1}
 C {lab_pin.sym} 20 30 0 0 {name=l12 lab=tail1}
 C {lab_pin.sym} 20 0 0 0 {name=l13 lab=vss}
-T {gm/ID 12 at tt and 9 at ss_hot at 0.9 mA a side} 40 -45 0 0 0.2 0.2 {}
+T {gm/ID about 13 at tt at the high-band base of 0.66 mA a side} 40 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1b L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l14 lab=n1}
 C {lab_pin.sym} 280 0 0 0 {name=l15 lab=p1}
@@ -64,11 +64,11 @@ C {lab_pin.sym} 880 400 0 0 {name=l39 lab=n2}
 C {lab_pin.sym} 920 430 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} 920 400 0 0 {name=l41 lab=vss}
 T {matches M4a} 940 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=C1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=C1 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 370 0 0 {name=l42 lab=p2}
 C {lab_pin.sym} 1200 430 0 0 {name=l43 lab=vss}
-T {trim to within 40 fF of the primary} 1240 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 400 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {trim that levels v2/v1 in the odd mode} 1240 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 400 0 0 {name=C2 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 370 0 0 {name=l44 lab=n2}
 C {lab_pin.sym} 1400 430 0 0 {name=l45 lab=vss}
 T {matches C1} 1440 355 0 0 0.2 0.2 {}

@@ -3,7 +3,7 @@
 
 * amplitude reference, below the detector bench's 1.46 V because the tank's
 * common-mode ripple at twice the carrier flattens each single-ended crest
-.param vtarget=1.40
+.param vtarget=1.42
 
 * supplies, the ip apart from the divider load
 vsupply vdd 0 {vdd}
@@ -18,17 +18,17 @@ rtarget_source vtarget_ref vtarget 200
 vtune_source vtune_ref 0 {vtune}
 rtune_source vtune_ref vtune 1k
 
-* band and capacitor code pins
-vband_source band_ref 0 {vdd*band}
-rband_source band_ref band 1k
-vc0_source c0_ref 0 {vdd*(capcode-2*floor(capcode/2))}
-vc1_source c1_ref 0 {vdd*(floor(capcode/2)-2*floor(capcode/4))}
-vc2_source c2_ref 0 {vdd*(floor(capcode/4)-2*floor(capcode/8))}
-vc3_source c3_ref 0 {vdd*floor(capcode/8)}
-rc0_source c0_ref c0 1k
-rc1_source c1_ref c1 1k
-rc2_source c2_ref c2 1k
-rc3_source c3_ref c3 1k
+* band and capacitor code pins, each through 1k to the bench's logic supply or to ground
+rband_high vdd_bench band {1k + (1 - band) * 1t}
+rband_low band 0 {1k + band * 1t}
+rc0_high vdd_bench c0 {1k + (1 - (capcode - 2 * floor(capcode / 2))) * 1t}
+rc0_low c0 0 {1k + (capcode - 2 * floor(capcode / 2)) * 1t}
+rc1_high vdd_bench c1 {1k + (1 - (floor(capcode / 2) - 2 * floor(capcode / 4))) * 1t}
+rc1_low c1 0 {1k + (floor(capcode / 2) - 2 * floor(capcode / 4)) * 1t}
+rc2_high vdd_bench c2 {1k + (1 - (floor(capcode / 4) - 2 * floor(capcode / 8))) * 1t}
+rc2_low c2 0 {1k + (floor(capcode / 4) - 2 * floor(capcode / 8)) * 1t}
+rc3_high vdd_bench c3 {1k + (1 - floor(capcode / 8)) * 1t}
+rc3_low c3 0 {1k + floor(capcode / 8) * 1t}
 
 * 32 MHz bench clock
 vclock_source clock_ref 0 pulse(0 {vdd} 5n 100p 100p 15.525n 31.25n)
