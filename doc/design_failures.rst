@@ -40,7 +40,8 @@ Base current too high for the tank
    top of the high band and 0.88 V at the top of the low band (function,
    tt), so the search could not reach the target. Fix: base 1.32 mA per
    tail with 0.6 mA more on tail1 in the low band, LSB 0.16 mA. Start-up at
-   ss_hot still gives 0.21 V (band 0) and 0.23 V (band 1) after 100 ns.
+   ss_hot still gives 0.25 V (band 0) and 0.20 V (band 1) after 100 ns in
+   the sign-off run.
 
 Frequency read low at a coarse time step
    The same run gave 4.831, 4.826, 4.809 and 4.780 GHz at maximum steps of
@@ -120,3 +121,24 @@ Purity bands not resolved at 3.8 GHz
 Undefined pi under the sign-off tool
    The tool runs ngspice in its hsa compatibility mode, where pi is not
    defined in a parameter expression. The transformer writes the number.
+
+High-band winding ratio low at ss_cold
+   With a 6 x 6 um trim on the secondary the high band gave |V2/V1| of 0.82
+   at ss_cold (coverage), because the real detector loads the primary by
+   only about 9 fF per side against the 40 fF first assumed. A 4.5 x 4.5 um
+   trim gave 0.94.
+
+Pushing read with held pins
+   With the band and code pins held at the corner's vdd while the supply
+   moved, the pushing bench read 814 MHz/V at tt. A band high 0.1 V below
+   vdd lets the low-band link conduct at the crests. The bench now moves
+   the logic pins with the supply (12 MHz/V at tt), and the README says the
+   pins are logic levels of vdd. At ff_cold it still reads 322 MHz/V, not
+   understood yet.
+
+Edges search failed in d_cosim
+   The search bench wrote its whole-circuit deck with the project's includes
+   left as they were, so $ROOT in the logic model's path was never filled
+   and d_cosim found no model (every edges run in the first sign-off run).
+   The bench now reads the includes in and fills $ROOT, as the sign-off
+   tool does for plain decks.

@@ -24,8 +24,9 @@ project's own runs are added at the end of the table, with the same columns.
      - Balance load on the secondary: a held-off dummy of Gm1's drains, an
        inverted-channel dummy of the gates, and a cap_mim_m3_1 trim.
      - coverage bench prints ``ratio_*`` and ``phase_*_error_deg`` at
-       capcode 0 and 15 in both bands; startup, coverage and mode_purity
-       rows.
+       capcode 0 and 15 in both bands, held by the project rows
+       winding_ratio_* (0.9 to 1.1) and low_band_mode and high_band_mode
+       (45 degrees); startup, coverage and mode_purity rows.
    * - R2
      - Follower detectors conduct only near the crest and read 70 to 110 mV
        per side low against a DC-biased replica, so vtarget = vbias + 0.32 V
@@ -34,7 +35,10 @@ project's own runs are added at the end of the table, with the same columns.
      - Replica at about five times the followers' current density, target
        0.62 V, vtarget taken from the detector bench at both temperature
        ends.
-     - detector bench at -40 and 125 C; amplitude row with mismatch.
+     - detector bench at every corner, held to +-15 mV per side by the
+       project row detector_error; amplitude row with mismatch. The bench
+       drives a pure sine, and the tank's common-mode ripple moved vtarget
+       from the bench's 1.46 V to 1.42 V (doc/design_failures.rst).
    * - R3
      - A pair sized for gm/ID 12 at tt gives 9.2 at ss_hot, so a 1.8 mA base
        is 0.98 times critical at the low band's weakest point and band 0
@@ -50,8 +54,9 @@ project's own runs are added at the end of the table, with the same columns.
        comparator fires.
      - serious
      - iref is mirrored into a local 0.2 mA diode that drives the gate line.
-     - dac_step bench at ss_cold prints the error 12 ns after steps 7 to 8
-       and 8 to 4, held to 2%.
+     - dac_step bench prints the error 12 ns after steps 7 to 8 and 8 to
+       4, held to 2% at every corner by the project rows dac_settling_up and
+       dac_settling_down.
    * - R5
      - Kit inverters between the logic and the DAC would run the oscillator
        while en is low and search the inverted code.
@@ -115,4 +120,4 @@ project's own runs are added at the end of the table, with the same columns.
      - None that keeps the range: a trim that lifts the ratio starts the odd
        mode at capcode 0, and a link strong enough for 0.9 costs the top of
        the high band. The ratio stays listed as unmet.
-     - coverage bench ``ratio_low_min``, listed in signoff/pending.
+     - project row winding_ratio_low, listed in signoff/pending.

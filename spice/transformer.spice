@@ -1,7 +1,6 @@
 * lumped transformer, two equal centre-tapped windings
-* l: differential inductance of one winding, k: coupling between windings
-* q: quality factor of each winding at fq, set by a series resistance
-* the resistance has no temperature coefficient, as the tank model is defined
+* the series resistance sets q at fq and has no temperature coefficient, as the tank model is defined
+* pi is written out because the sign-off tool runs ngspice in hsa mode, where it is undefined
 .subckt transformer p1 n1 ct1 p2 n2 ct2 l=3n k=0.17 q=10 fq=4.5g
 
 * primary

@@ -36,6 +36,61 @@ with nfet_01v8 switches and an nfet_01v8 inversion-mode varactor pair tuned
 from 0.3 to 1.5 V. In the low band a pfet_01v8 link between the windings
 damps the odd mode, which alone puts voltage across it.
 
+## Results
+
+Every figure below comes from the schematic (the core is not drawn yet), in
+the `signoff run signoff/jewel_tank.toml` of 2026-12-21 made by `.ci/run` in
+a fresh clone of this commit's circuits. The edges rows ran three fixed-seed
+mismatch samples at each corner. Corners are tt (1.8 V, 27 C), ss_cold and
+ss_hot (1.62 V, -40 and 125 C, res and cap high) and ff_cold (1.98 V, -40 C,
+res and cap low).
+
+| row | limit | worst | where | range over the runs | status |
+|---|---|---|---|---|---|
+| coverage_low_end | at most 4.0 GHz | 3.918 GHz | ff_cold | 3.490 to 3.918 | met |
+| coverage_high_end | at least 5.0 GHz | 5.137 GHz | ss_hot | 5.137 to 5.673 | met |
+| coverage_no_gap | at least 0 MHz | 108.6 MHz | ss_cold | 108.6 to 135.0 | met |
+| amplitude (4.0 and 5.0 GHz) | 0.5 to 0.8 V | 0.533 V | ss_hot, 4.0 GHz, sample 3 | 0.533 to 0.656 | met |
+| mode_purity | at least 30 dB | 77.5 dB | ss_cold, 5.0 GHz, sample 2 | 77.5 to 86.3 | met |
+| calibration | at most 500 ns | 234.4 ns | ss_cold | 234.3 to 234.4 | met |
+| power | at most 18 mW | 11.38 mW | tt, band 1, capcode 15 | 7.79 to 11.38 | met |
+| function_tt | 0.5 to 0.8 V | 0.599 V | tt, band 0 | 0.599 to 0.608 | met |
+| function | 0.5 to 0.8 V | 0.544 V | ss_hot, band 0 | 0.544 to 0.670 | met |
+| startup | at least 0.1 V | 0.197 V | ss_hot, band 1 | 0.197 to 0.579 | met |
+| pushing (stretch) | at most 40 MHz/V | 322 MHz/V | ff_cold | 0.9 to 322 | missed |
+| phase_noise, model_agreement_low and _high | | | | | model not built |
+| fsm_bench, fsm_reset, flow_routing, flow_setup, flow_hold | | | | | not built |
+
+The project's own rows, from the design review, in the same run:
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| dac_settling_up, dac_settling_down | at most 2% | 0.36% | ff_cold | met |
+| detector_error | -15 to 15 mV | 4.5 mV | ff_cold | met |
+| comparator_delay | at most 15.6 ns | 7.72 ns | ss_cold | met |
+| winding_ratio_low | at least 0.9 | 0.656 | ss_hot | missed, listed |
+| winding_ratio_high | at least 0.9 | 0.942 | ss_cold | met |
+| winding_ratio_low_top, winding_ratio_high_top | at most 1.1 | 1.047 | ff_cold | met |
+| low_band_mode | at most 45 deg | 17.9 deg | ss_hot | met |
+| high_band_mode | at most 45 deg | 2.1 deg | ss_cold | met |
+
+At capcode 8 and 0.9 V the function bench in the same run gives 4.102 GHz
+in the low band and 4.837 GHz in the high band at tt, a ratio of 1.179
+against sqrt((1+k)/(1-k)) = 1.187 for k = 0.17, so the high band runs in the
+odd mode. The same bench prints the largest voltage between any two
+terminals of the core's devices (drain and gate to ground included): 2.22 V
+at tt and 2.70 V at ff_cold in the high band. That figure is printed only;
+stress per terminal pair has not been judged yet.
+
+## Run time
+
+One whole-circuit run (400 ns, the calibration logic in d_cosim, 8 ps
+maximum step) takes 173 CPU seconds (ngspice user time, tt, band 1), against
+the plan's budget of 2 CPU minutes. A frequency-search run of the edges bench
+takes about 8 CPU seconds, and a search needs five to eight of them, so the
+search takes about 40 to 65 s against a budget of 30 s. The whole `.ci/run`
+took about 24 minutes on 8 cores, of which the spec check took 1237 s.
+
 ## Ports
 
 | port | direction | function |
