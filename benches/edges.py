@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from jewel_tank import measure, post  # noqa: E402
+from jewel_tank import post  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TUNE_RANGE = (0.3, 1.5)
@@ -78,9 +78,7 @@ class Bench:
         self.ngspice(name, SEARCH_DECK.format(
             band=self.band, capcode=capcode, vtune=vtune, vdd=self.vdd, name=name,
             header=self.header, netlist=self.netlist, root=ROOT))
-        data = measure.read_wrdata(self.folder / f"{name}.txt", ("v1",), single_scale=True)
-        time = data["time"]
-        return measure.frequency_hz(time, data["v1"], time[-1] - 3e-9, time[-1]) / 1e9
+        return post.settled_frequency_hz(self.folder / f"{name}.txt") / 1e9
 
     def search(self):
         """Capacitor code by bisection at a fixed tuning voltage, then the voltage by regula falsi."""

@@ -66,6 +66,11 @@ Numerical comparator offset
    At the default reltol of 1e-3 the comparator showed 1 to 2 mV of offset
    that followed its last decision. Its benches use reltol = 1e-4.
 
+Detector bench stopped on a clock edge
+   The detector bench ended with "timestep too small" at a clock edge when
+   its step was 10 ps. 1 pF of decoupling on the bench's vbias and vtarget
+   sources and a 20 ps step fixed it.
+
 Detector bleed current spread
    A single quarter-width bleed device ran 3.6 to 4.4 uA over corners and
    gave 6.8 mV of det - rep sigma. Three unit devices in series give
@@ -95,6 +100,13 @@ Model check on narrow pfet fingers
    pfet_01v8 fingers of 1.65 and 2 um at L = 2 um stopped BSIM4 with a
    negative vsat. The mirror uses 5 um fingers at L = 1 um.
 
+Unequal current from one-finger and many-finger units
+   At the same bias an nf = 1 unit of 4/0.5 carries about 14% less current
+   than the same width in 4 um fingers with nf of 2 or more. The reference
+   and feed devices are both nf = 1, and the local diode and every leg are
+   multi-finger, so each mirror compares like with like. The layout must
+   keep the two groups apart in the same way.
+
 Leg switches too weak
    Switches of 2 um per 3 units dropped 78 mV at ss_cold with a 0.6 V
    tail; they are now 1 um per unit.
@@ -106,6 +118,21 @@ Clock counted twice
    With in_low below in_high the adc_bridge reads unknown in between, and
    the logic takes both 0 to x and x to 1 as rising edges, so done came at
    187 ns instead of 249 ns. One threshold at vdd/2 fixed it.
+
+Compare operators in ngspice control blocks
+   A ``>`` in a ``let`` of a control block is read as an output redirect,
+   and ``{vdd/2}`` is not defined there, so a measure failed. The decks use
+   ``gt`` and ``lt`` and literal thresholds, and check that each measure was
+   found.
+
+Reset never asserted in a logic testbench
+   With rst_n given 0 in its declaration there is no falling edge, so the
+   asynchronous reset never ran and the outputs stayed unknown. A reset test
+   must drive rst_n from x or 1 down to 0.
+
+Ambiguous wrdata columns
+   Four columns fit both two time and value pairs and three vectors on one
+   time column. read_wrdata takes an explicit single_scale flag.
 
 Antiphase read as in phase
    The first winding-phase measurement averaged the lag of each crossing,
@@ -142,3 +169,15 @@ Edges search failed in d_cosim
    and d_cosim found no model (every edges run in the first sign-off run).
    The bench now reads the includes in and fills $ROOT, as the sign-off
    tool does for plain decks.
+
+Pushing bench lost its supply value
+   The pushing bench first failed with "no assignment found". The save list
+   left out v(vdd), and a vector made in the operating-point plot is gone
+   once the first transient makes a new plot. The bench saves v(vdd) and
+   keeps the second supply value in a control variable.
+
+Edges bench past its time limit
+   Under a loaded machine the first edges runs (up to eight search runs and
+   a 400 ns whole-circuit run) passed the bench's 10-minute limit. The
+   search now stops as soon as a trial is within 0.4% of the target, and
+   the bench is allowed 30 minutes.

@@ -25,7 +25,7 @@ FUNCTION_VECTORS = CORE_NODES + (
 COVERAGE_BANDS = (0, 1)
 COVERAGE_CODES = range(16)
 COVERAGE_TUNES = ("0.3", "1.5")
-COVERAGE_WINDOW_S = 3e-9
+SETTLED_WINDOW_S = 3e-9
 COVERAGE_SPAN_GHZ = (4.0, 5.0)
 RATIO_CODES = (0, 15)
 PUSHING_STEP_V = 0.2
@@ -33,12 +33,17 @@ PUSHING_STEP_V = 0.2
 
 def rising_edge_s(time, v, level):
     """First time v rises through level."""
-    index = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
-    if len(index) == 0:
+    crossings = measure.rising_crossings(time, np.asarray(v, dtype=float) - level)
+    if len(crossings) == 0:
         raise measure.WaveformError(f"no rising edge through {level:g} V")
-    first = index[0]
-    fraction = (level - v[first]) / (v[first + 1] - v[first])
-    return float(time[first] + fraction * (time[first + 1] - time[first]))
+    return float(crossings[0])
+
+
+def settled_frequency_hz(path):
+    """Frequency over the last few ns of a one-vector wrdata file, once the oscillator has settled."""
+    data = measure.read_wrdata(path, ("v1",), single_scale=True)
+    time = data["time"]
+    return measure.frequency_hz(time, data["v1"], time[-1] - SETTLED_WINDOW_S, time[-1])
 
 
 def purity_db(time, v, start, stop, carrier_hz, high_band):
@@ -124,7 +129,7 @@ def coverage(folder):
                                    ("v1", "v2"), single_scale=True)
         time = data["time"]
         stop = time[-1]
-        start = stop - COVERAGE_WINDOW_S
+        start = stop - SETTLED_WINDOW_S
         frequencies[band, code, tune] = measure.frequency_hz(time, data["v1"], start, stop) / 1e9
         if code in RATIO_CODES:
             keep = time >= start
@@ -166,11 +171,7 @@ def startup(folder):
 
 
 def pushing(folder):
-    frequencies = []
-    for side in ("low", "high"):
-        data = measure.read_wrdata(folder / f"pushing_{side}.txt", ("v1",), single_scale=True)
-        time = data["time"]
-        frequencies.append(measure.frequency_hz(time, data["v1"], time[-1] - COVERAGE_WINDOW_S, time[-1]))
+    frequencies = [settled_frequency_hz(folder / f"pushing_{side}.txt") for side in ("low", "high")]
     slope = (frequencies[1] - frequencies[0]) / PUSHING_STEP_V / 1e6
     return {"mhz_per_v": abs(slope), "signed_mhz_per_v": slope,
             "f_ghz": 0.5 * (frequencies[0] + frequencies[1]) / 1e9}

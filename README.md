@@ -85,11 +85,14 @@ stress per terminal pair has not been judged yet.
 ## Run time
 
 One whole-circuit run (400 ns, the calibration logic in d_cosim, 8 ps
-maximum step) takes 173 CPU seconds (ngspice user time, tt, band 1), against
-the plan's budget of 2 CPU minutes. A frequency-search run of the edges bench
-takes about 8 CPU seconds, and a search needs five to eight of them, so the
-search takes about 40 to 65 s against a budget of 30 s. The whole `.ci/run`
-took about 24 minutes on 8 cores, of which the spec check took 1237 s.
+maximum step) takes 173 CPU seconds, against the plan's budget of 2 CPU
+minutes. That is the ngspice user time of the function deck at tt, band 1,
+from the sign-off run above, run again alone. One search run of the edges
+bench takes 8.0 CPU seconds (search_1 at tt, 5.0 GHz, from the same run, run
+again alone). The searches of that run needed 3 to 5 such runs, so a search
+takes 24 to 40 CPU seconds against a budget of 30 s. The `.ci/run` of the
+final commit took about 25 minutes on 8 cores, of which the spec check took
+1313 s.
 
 ## Ports
 
@@ -113,8 +116,8 @@ above, and outputs osc_on, tailcode[3:0], done and shortfall. It drives the
 analog blocks through sky130_fd_sc_hd__buf_2.
 
 The band and code pins are logic levels of vdd. A band high below vdd lets
-the low-band link conduct at the crests in the high band, which shows up as
-supply pushing of about 800 MHz/V when the pins are held while vdd moves.
+the low-band link conduct at the crests in the high band: with the pins held at 1.8 V while vdd moved by
+0.1 V, the pushing bench read 814 MHz/V (`signoff sim`, tt, schematic).
 
 ## Use
 
