@@ -91,8 +91,8 @@ from the sign-off run above, run again alone. One search run of the edges
 bench takes 8.0 CPU seconds (search_1 at tt, 5.0 GHz, from the same run, run
 again alone). The searches of that run needed 3 to 5 such runs, so a search
 takes 24 to 40 CPU seconds against a budget of 30 s. The `.ci/run` of the
-final commit took about 25 minutes on 8 cores, of which the spec check took
-1313 s.
+final commit took about 26 minutes on 8 cores, of which the spec check took
+1386 s.
 
 ## Ports
 
