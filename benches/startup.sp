@@ -1,6 +1,14 @@
 startup: base current alone, weakest tank, 100 ns after the kick
 .param vdd=1.8 band=0 capcode=15 vtune=0.3 kick_ns=2
 .option num_threads=1
+* every leaf cell, so a configuration that lists only some of them still has the rest
+.include $ROOT/build/netlist/vco_core.spice
+.include $ROOT/build/netlist/cap_bank.spice
+.include $ROOT/build/netlist/varactor_pair.spice
+.include $ROOT/build/netlist/tail_dac.spice
+.include $ROOT/build/netlist/peak_detector.spice
+.include $ROOT/build/netlist/strongarm.spice
+.include $ROOT/build/netlist/output_buffer.spice
 .include $ROOT/spice/jewel_tank.spice
 .include $ROOT/spice/transformer.spice
 .include $ROOT/benches/lib/divider_load.spice
