@@ -8,9 +8,9 @@ PYTHON ?= python3
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist symbols test sim signoff demo check pending clean
+.PHONY: all netlist symbols test sim signoff demo check pending clean crossings
 
-all: netlist rtl
+all: netlist rtl layout extracted
 
 netlist: $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
@@ -24,6 +24,7 @@ symbols:
 	for cell in $(CELLS); do awk -f /usr/local/share/xschem/make_sym.awk 150 $(CURDIR)/xschem/$$cell.sch; done
 
 include mk/rtl.mk
+include mk/layout.mk
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -45,3 +46,15 @@ check: all test
 
 clean:
 	rm -rf build
+
+# the crossings of the specification's ranges, once outside sign-off
+CROSSING_BENCHES := startup dac_step detector comparator tail_noise pushing
+CROSSING_CORNERS := ss_cold ff_hot_low ff_passives_high ss_passives_low
+
+crossings: all
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  if [ $$bench = startup ]; then at="--at band=0,1"; else at=""; fi; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner $$at --out build/crossings/$${bench}_$$corner \
+	    > build/crossings/$${bench}_$$corner.log 2>&1 || echo "$$bench $$corner failed"; \
+	  grep -E "^$$bench " build/crossings/$${bench}_$$corner.log; done; done

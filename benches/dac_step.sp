@@ -25,7 +25,8 @@ xbt3 t3_src 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
 xbband band_src 0 0 vdd vdd band sky130_fd_sc_hd__buf_2
 xbon on_src 0 0 vdd vdd osc_on sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 iref osc_on band t0 t1 t2 t3 tail1 tail2 vbn tail_dac
+* capcode 4, so the low band's extra leg is on
+xdut vdd 0 iref osc_on band t0 t1 t2 t3 tail1 tail2 vbn vdd 0 tail_dac
 
 * six units on vbn for the detector's sinks
 xvbnload bleed vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32

@@ -1,6 +1,6 @@
 peak_detector against a known tank swing, with the strongarm as its load
 
-.param vdd=1.8 vbias=1.2 vtarget_set=1.46
+.param vdd=1.8 vbias=1.2 vtarget_set=0.74
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/netlist/peak_detector.spice
@@ -22,13 +22,14 @@ ibn vdd vbn 20u
 xunit vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 
 * peak amplitude per side, changed 1 ns after rising clock edges (1.05 ns + k * 31.25 ns):
-* 0.25, 0.31 and 0.40 V with vtarget at vbias + amplitude, 0.31 V with 5% up and back down,
+* 0.25, 0.31 and 0.40 V with vtarget at vbias less the peak-to-peak swing, then 0.31 V with vtarget
+* 50 mV up and back, 0.31 V with 5% up and back down at a fixed vtarget,
 * then vtarget at vtarget_set and a ramp from 0.29 to 0.33 V over 40 decisions
 vamplitude amplitude 0 pwl(0n 0.25 94.8n 0.25 95.8n 0.31 157.3n 0.31 158.3n 0.4 219.8n 0.4 220.8n 0.31
 + 282.3n 0.31 283.3n 0.3255 344.8n 0.3255 345.8n 0.31 407.3n 0.31 408.3n 0.29 469.8n 0.29 1719.8n 0.33)
-voffset offset 0 pwl(0n 0.25 94.8n 0.25 95.8n 0.31 157.3n 0.31 158.3n 0.4 219.8n 0.4 220.8n 0.31
-+ 282.3n 0.31 283.3n 0.3255 344.8n 0.3255 345.8n 0.31 407.3n 0.31 408.3n {vtarget_set-vbias})
-etarget target_source bias_source offset 0 1
+voffset offset 0 pwl(0n 0.5 94.8n 0.5 95.8n 0.62 157.3n 0.62 158.3n 0.8 219.8n 0.8 220.8n 0.57
++ 250.8n 0.57 251.8n 0.62 407.3n 0.62 408.3n {vbias-vtarget_set})
+etarget bias_source target_source offset 0 1
 rtarget target_source vtarget 100
 ctarget vtarget vss 1p
 
@@ -55,12 +56,12 @@ run
 
 * a failed measure keeps the old value, so each one starts from a marker
 let missing = -1e9
-foreach name d2 r2 d4 r4 d6 r6 d8 d9 d10 d11 d12 bias charge current flip amplitude_flip
+foreach name d2 r2 d4 r4 d6 r6 d7 d8 d9 d10 d11 d12 bias charge current flip amplitude_flip
   let $name = missing
 end
 
 * det and rep averaged over four tank cycles before the falling clock edge of period k
-foreach k 2 4 6 8 9 10 11 12
+foreach k 2 4 6 7 8 9 10 11 12
   let stop = 16.575n + $k * 31.25n
   let start = stop - 0.88889n
   meas tran d$k avg v(det) from=$&start to=$&stop > /dev/null
@@ -82,7 +83,7 @@ if flip > 480n
 end
 
 let found = 1
-foreach name d2 r2 d4 r4 d6 r6 d8 d9 d10 d11 d12 bias charge current flip amplitude_flip
+foreach name d2 r2 d4 r4 d6 r6 d7 d8 d9 d10 d11 d12 bias charge current flip amplitude_flip
   if $name = missing
     echo "error: measure $name failed"
     let found = 0
@@ -93,8 +94,9 @@ if found = 1
   let error_mv = 1e3 * (d4 - r4)
   let error_low_mv = 1e3 * (d2 - r2)
   let error_high_mv = 1e3 * (d6 - r6)
-  let det_cm_v = d4
-  let vtarget_v = bias + 0.25 + 0.06 * (d4 - r2) / (r4 - r2)
+  * rep stands for the comparator's common mode, because det meets it at the trip
+  let det_cm_v = r4
+  let vtarget_v = bias - 0.62 + 0.05 * (r4 - d4) / (d7 - d4)
   let peak_error_mv = 1e3 * (amplitude_flip - 0.31)
   let track_up_pct = 100 * (d10 - d9) / (d10 - d8)
   let track_down_pct = 100 * (d12 - d11) / (d12 - d10)

@@ -21,7 +21,7 @@ TOLERANCE = 0.004
 SEARCH_STEPS = 3
 
 SEARCH_DECK = """\
-edges search: band {band}, capacitor code {capcode}, tuning {vtune:.4f} V
+edges search: band {band}, capacitor code {capcode}, tuning {vtune:.4f} V, tail code {tailcode}
 .include {header}
 .include {netlist}
 .param vdd={vdd} band={band} capcode={capcode} vtune={vtune:.4f} kick_ns=1
@@ -31,14 +31,26 @@ edges search: band {band}, capacitor code {capcode}, tuning {vtune:.4f} V
 .include {root}/benches/lib/divider_load.spice
 .include {root}/benches/lib/harness.spice
 .include {root}/benches/lib/static_drive.spice
+* after static_drive, whose own default would win otherwise
+.param tailcode={tailcode}
 .control
-save v(xdut.p1) v(xdut.n1)
+save v(xdut.p1) v(xdut.n1) i(vsupply)
 tran 3p 10n 0 3p
+meas tran supply_a avg i(vsupply) from=7n to=10n
+echo "supply_a = $&supply_a" > {name}_supply.txt
 set wr_singlescale
 wrdata {name}.txt v(xdut.p1)-v(xdut.n1)
 .endc
 .end
 """
+
+
+def supply_current_a(path):
+    """Mean supply current that a search run wrote, as ngspice signs it (negative into the circuit)."""
+    words = path.read_text().split()
+    if len(words) != 3 or words[:2] != ["supply_a", "="]:
+        raise RuntimeError(f"{path}: no supply current")
+    return float(words[2])
 
 
 def expand(path):
@@ -62,6 +74,7 @@ class Bench:
         self.target_ghz = float(os.environ["SIGNOFF_FGHZ"])
         self.band = 0 if self.target_ghz < 4.5 else 1
         self.runs = 0
+        self.supplies = {}
 
     def ngspice(self, name, text):
         deck = self.folder / f"{name}.sp"
@@ -72,13 +85,23 @@ class Bench:
         if result.returncode != 0:
             raise RuntimeError(f"ngspice failed on {deck}, see {name}.log")
 
-    def frequency_ghz(self, capcode, vtune):
+    def frequency_ghz(self, capcode, vtune, tailcode=8):
         self.runs += 1
         name = f"search_{self.runs}"
         self.ngspice(name, SEARCH_DECK.format(
-            band=self.band, capcode=capcode, vtune=vtune, vdd=self.vdd, name=name,
-            header=self.header, netlist=self.netlist, root=ROOT))
+            band=self.band, capcode=capcode, vtune=vtune, tailcode=tailcode, vdd=self.vdd,
+            name=name, header=self.header, netlist=self.netlist, root=ROOT))
+        self.supplies[capcode, round(vtune, 4), tailcode] = supply_current_a(self.folder / f"{name}_supply.txt")
         return post.settled_frequency_hz(self.folder / f"{name}.txt") / 1e9
+
+    def current_sensitivity_mhz_per_ma(self, capcode, vtune, frequency_ghz):
+        """Frequency change for one tail code step at the search point, per mA of supply current."""
+        stepped_ghz = self.frequency_ghz(capcode, vtune, tailcode=9)
+        point = (capcode, round(vtune, 4))
+        step_ma = (self.supplies[(*point, 9)] - self.supplies[(*point, 8)]) * -1e3
+        if step_ma <= 0:
+            raise RuntimeError(f"tail code 9 draws no more than code 8 ({step_ma:.4f} mA)")
+        return (stepped_ghz - frequency_ghz) * 1e3 / step_ma
 
     def search(self):
         """Capacitor code by bisection at a fixed tuning voltage, then the voltage by regula falsi."""
@@ -145,11 +168,14 @@ class Bench:
 def main():
     bench = Bench()
     capcode, vtune, frequency = bench.search()
+    search_runs = bench.runs
+    sensitivity = bench.current_sensitivity_mhz_per_ma(capcode, vtune, frequency)
     figures = bench.calibrate(capcode, vtune)
     print(f"search_capcode = {capcode}")
     print(f"search_vtune_v = {vtune:.4f}")
     print(f"search_f_ghz = {frequency:.5f}")
-    print(f"search_runs = {bench.runs}")
+    print(f"search_runs = {search_runs}")
+    print(f"current_sensitivity_mhz_per_ma = {sensitivity:.4g}")
     for name in ("amp_v", "purity_db", "done_ns", "f_ghz", "tailcode", "shortfall"):
         print(f"{name} = {figures[name]:.6g}")
 

@@ -10,8 +10,29 @@ function: whole circuit calibrated by the logic from power-up
 .control
 save v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.tail1) v(xdut.tail2)
 + v(en) v(done) v(shortfall) v(t0) v(t1) v(t2) v(t3) i(vsupply) v(vdd) v(band)
+* terminals of the devices on the tank, for the stress figure
+save v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.tail1) v(xdut.tail2) v(vdd) v(band) v(vtune)
++ v(xdut.vbn) v(xdut.det) v(outp) v(outn) v(c0) v(c1) v(c2) v(c3) v(xdut.xcore.glink) v(xdut.xcore.mp)
++ v(xdut.xcore.mn) v(xdut.xcore.bandb) v(xdut.xcore.vlo) v(xdut.xcore.vhi) v(xdut.xbank1.a0)
++ v(xdut.xbank1.a1) v(xdut.xbank1.a2) v(xdut.xbank1.a3) v(xdut.xbank1.b0) v(xdut.xbank1.b1)
++ v(xdut.xbank1.b2) v(xdut.xbank1.b3) v(xdut.xbank2.a0) v(xdut.xbank2.a1) v(xdut.xbank2.a2)
++ v(xdut.xbank2.a3) v(xdut.xbank2.b0) v(xdut.xbank2.b1) v(xdut.xbank2.b2) v(xdut.xbank2.b3)
++ v(xdut.xbank1.g0) v(xdut.xbank1.g1) v(xdut.xbank1.g2) v(xdut.xbank1.g3) v(xdut.xbank2.g0)
++ v(xdut.xbank2.g1) v(xdut.xbank2.g2) v(xdut.xbank2.g3) v(xdut.xvaractor1.gp) v(xdut.xvaractor1.gn)
++ v(xdut.xvaractor2.gp) v(xdut.xvaractor2.gn) v(xdut.xbuffer.src) v(xdut.xdetector.gate_p)
++ v(xdut.xdetector.gate_n) v(xdut.xdetector.clamp) v(xdut.xdetector.pull_p1) v(xdut.xdetector.pull_n1)
 tran 4p 400n 0 8p
 set wr_singlescale
 wrdata function.txt v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.tail1) v(xdut.tail2) v(en) v(done) v(shortfall) v(t0) v(t1) v(t2) v(t3) i(vsupply) v(vdd) v(band)
+wrdata function_nodes.txt v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.tail1) v(xdut.tail2) v(vdd) v(band) v(vtune)
++ v(xdut.vbn) v(xdut.det) v(outp) v(outn) v(c0) v(c1) v(c2) v(c3) v(xdut.xcore.glink) v(xdut.xcore.mp)
++ v(xdut.xcore.mn) v(xdut.xcore.bandb) v(xdut.xcore.vlo) v(xdut.xcore.vhi) v(xdut.xbank1.a0)
++ v(xdut.xbank1.a1) v(xdut.xbank1.a2) v(xdut.xbank1.a3) v(xdut.xbank1.b0) v(xdut.xbank1.b1)
++ v(xdut.xbank1.b2) v(xdut.xbank1.b3) v(xdut.xbank2.a0) v(xdut.xbank2.a1) v(xdut.xbank2.a2)
++ v(xdut.xbank2.a3) v(xdut.xbank2.b0) v(xdut.xbank2.b1) v(xdut.xbank2.b2) v(xdut.xbank2.b3)
++ v(xdut.xbank1.g0) v(xdut.xbank1.g1) v(xdut.xbank1.g2) v(xdut.xbank1.g3) v(xdut.xbank2.g0)
++ v(xdut.xbank2.g1) v(xdut.xbank2.g2) v(xdut.xbank2.g3) v(xdut.xvaractor1.gp) v(xdut.xvaractor1.gn)
++ v(xdut.xvaractor2.gp) v(xdut.xvaractor2.gn) v(xdut.xbuffer.src) v(xdut.xdetector.gate_p)
++ v(xdut.xdetector.gate_n) v(xdut.xdetector.clamp) v(xdut.xdetector.pull_p1) v(xdut.xdetector.pull_n1)
 .endc
 .end

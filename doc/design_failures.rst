@@ -25,6 +25,33 @@ Odd mode at the top of the low band
    no voltage across it, so it damps the odd mode alone (odd-mode impedance
    at the primary from 487 to below 200 ohm in a passive run).
 
+Link conducting at high-band crests
+   The pushing bench read 322 MHz/V at ff_cold. A run with the link's gate
+   held 1 V above vdd (a bench-only netlist edit) gave 22.6 MHz/V, which
+   confirmed that the pfet link conducted when a crest lifted its source
+   0.68 V above its gate at vdd. Fix: two pfets in series on each side, so
+   the midpoint charges to a crest less a threshold and holds the other
+   device off, with the gate driven to vdd by its own driver (21.4 MHz/V at
+   ff_cold).
+
+Link driver and bank switches above 1.98 V
+   With the link gate driven rail to rail, the gate line rang 0.15 V above
+   vdd when the tail current stepped at osc_on, and the driver saw 2.13 V
+   at ff_cold. The bank switches, gates at the pin's vdd, saw 2.09 V
+   because their channel dips about 0.1 V below ground at the same steps.
+   Fix: the link driver runs between vlo (0.3 vdd) and vhi (0.85 vdd) with
+   a 200 fF MIM on the gate line, and each switch gate sits at 0.92 vdd
+   through a divider (1.83 V worst at ff_cold).
+
+Wider bank stopped start-up at ss_hot
+   Moving capacitance from the fixed MIM into the bank (unit 3.5 um, fixed
+   10.0 um) gave 3.825 to 5.329 GHz over the corners, but at ss_hot,
+   capcode 15, 0.3 V and code 0 the oscillator no longer started (1.4e-7 V
+   in band 0, 7e-4 V in band 1 after 100 ns). A 32 um link cost band 0 as
+   much again (0.076 V at unit 3.2). The bank keeps its 3.2 um unit and the
+   link 24 um (0.167 and 0.157 V), and the fixed MIM is trimmed on the
+   extracted core instead.
+
 Winding ratio in the low band
    In the low band the secondary is passive and fed only through the
    coupling, so |V2/V1| is set by k and the winding Q, about
@@ -33,7 +60,11 @@ Winding ratio in the low band
    capcode 0. The link lifts it to 0.97 only at 20 ohm, which needs a pfet
    so wide that the high band loses its top. The link is sized at about
    75 ohm, and the low-band ratio stays below the plan's 0.9, as listed in
-   signoff/pending.
+   signoff/pending. The winding's series resistance is fixed, so its Q falls
+   to 8.9 at 4.0 GHz and the bound is about 0.83 there. Only an active drive
+   of the secondary in the low band could reach 0.9, and it was not tried.
+   The series link of this revision leaves 0.70 at ss_hot on the extracted
+   core.
 
 Base current too high for the tank
    With 1.8 mA per tail the oscillator at code 0 already gave 1.02 V at the
@@ -49,6 +80,32 @@ Frequency read low at a coarse time step
 
 Detection and calibration
 -------------------------
+
+Crest flattened by the common-mode ripple
+   The followers read a single-ended crest, which the tank's common-mode
+   ripple at twice the carrier lowers by a factor that moves with band and
+   code. On the tank's own waveform at ss_hot and 4.0 GHz the trip was
+   0.543 V with 18.9 mV of sigma over 30 seeds, so 3 sigma low reached
+   0.487 V (trip bench, run by hand on the first detector). Fix: a clamp on
+   each follower gate holds the trough one clamp drop under a line set one
+   matching diode drop above vtarget, so the crest is the trough plus the
+   peak-to-peak swing, which the ripple does not change. The trip is now
+   0.602 V with 13.1 mV of sigma there. Note that vtarget is now the trough
+   reference at 0.75 V, so a higher vtarget gives a smaller swing.
+
+Clamp line near the supply at ss_cold
+   With nfet_01v8 clamps the clamp line came within about 0.2 V of vdd at
+   ss_cold. Low-threshold clamps (nfet_01v8_lvt) leave 0.14 V, and the
+   mirror that feeds the line still delivers 5.0 uA there against 5.2 to
+   5.5 uA at the other corners. This is the detector's weakest point.
+
+Trip bench slow on a sampled waveform
+   Driving the detector from a PWL copy of the tank waveform took 2.3
+   minutes a sample, because every point became a breakpoint. A fit of six
+   harmonics gives the same trip (0.6034 V) in about 30 s, with a 10 ps step
+   and a 20 ns tank run. The tank run starts with osc_on high at the
+   operating point, because the filtered tail lines otherwise drift for more
+   than 30 ns after start-up.
 
 Calibrated amplitude 20% high
    With vtarget at the detector bench's 1.46 V the search stopped at 0.71
@@ -88,6 +145,34 @@ Small detector coupling capacitor
 
 Tail DAC
 --------
+
+Tail noise through the gate lines
+   The first cut gave 0.72 to 0.95 nA/sqrt(Hz) of tail current noise at
+   1 MHz and code 0 (tail_noise bench, every corner). A filter on the
+   shared leg gate line vgl met the noise but left every code step a kick of
+   about 1.5% lasting microseconds. Fix: the pfet mirror's gate is filtered
+   (100 kOhm and about 8 pF), the code legs stay on the fast vgl, and the
+   base and low-band legs, which carry no code steps, moved to their own
+   line vbase fed by a second local diode through 500 kOhm and about 15 pF.
+   A transmission gate ties vbase to its diode for about 0.5 us after
+   osc_on, band or capcode change, because those steps kicked the filtered
+   line by 10 to 16%. Every unit is now 4/1 instead of 4/0.5, which quarters
+   the legs' flicker noise (0.095 nA/sqrt(Hz) at ff_cold with the short
+   units). The noise is 0.056 to 0.068 nA/sqrt(Hz) at every corner. At
+   code 15 it is 0.36 to 0.42, because the code legs sit behind the mirror
+   filter only, and no row judges it there.
+
+Slow settling of the drawn tail DAC
+   The long switch-gate wires of the drawn array delayed the bit-3 leg, 2.29%
+   of error after a step at ss_cold. Stronger drivers (buf_4, and2_4) and the
+   logic row next to the switches brought it to 0.30%.
+
+Whole-circuit runs slowed by the drawn tail DAC
+   Magic extracts every finger of the common-centroid array as a device, and
+   a start-up run took 104 CPU seconds against 18 on the schematic. The
+   whole-circuit rows use Magic's netlist with parallel fingers merged into
+   multi-finger devices (scripts/merge_fingers.py), every parasitic
+   capacitor kept.
 
 Tail currents low at ss_cold
    At 1.62 V and -40 C the pfet diode of the 1:10 mirror needs 1.2 V,
@@ -160,8 +245,8 @@ Pushing read with held pins
    moved, the pushing bench read 814 MHz/V at tt. A band high 0.1 V below
    vdd lets the low-band link conduct at the crests. The bench now moves
    the logic pins with the supply (12 MHz/V at tt), and the README says the
-   pins are logic levels of vdd. At ff_cold it still reads 322 MHz/V, not
-   understood yet.
+   pins are logic levels of vdd. At ff_cold it still read 322 MHz/V, since
+   explained under Link conducting at high-band crests.
 
 Edges search failed in d_cosim
    The search bench wrote its whole-circuit deck with the project's includes

@@ -121,3 +121,163 @@ project's own runs are added at the end of the table, with the same columns.
        mode at capcode 0, and a link strong enough for 0.9 costs the top of
        the high band. The ratio stays listed as unmet.
      - project row winding_ratio_low, listed in signoff/pending.
+
+Review of the first whole circuit
+---------------------------------
+
+A second review read the first whole circuit and the waveforms of its
+sign-off run. Its findings were mended on the schematic before the core was
+drawn. The runs named below are ``signoff sim signoff/jewel_tank.toml BENCH
+--corner CORNER`` on the schematic unless they say otherwise, and the rows
+that hold each repair run in every sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R12
+     - The low-band link took its gate from the band pin and the secondary's
+       dummies tied a terminal to ground, so after calibration the link's
+       gate saw 2.26 V to its channel and the dummies 2.29 V at ff_cold,
+       2.48 and 2.66 V during warm-up.
+     - serious
+     - Dummies take gate and source from tail1. The link gate is driven
+       between vlo (0.3 vdd) and vdd by a driver whose rails are vlo and
+       vhi (0.85 vdd), so no driver device sees the full supply against a
+       node that rings above it, and a 200 fF MIM holds the gate line. The
+       bank switches' gates sit at 0.92 vdd through a divider, because the
+       on switch's channel dips about 0.1 V below ground when the tail
+       steps.
+     - project rows device_stress (mid code) and device_stress_top
+       (capcode 0, 1.5 V) on the function bench, both bands, every corner:
+       the largest |VGS|, |VGD| or |VDS| of each device of vco_core,
+       cap_bank, varactor_pair, output_buffer and the detector's followers
+       over the whole run, at most 1.98 V. Before the driver rails and the
+       divider: 2.13 V (link driver) and 2.09 V (bank switch) at ff_cold.
+       After: 1.83 V (band 0) and 1.73 V (band 1) at ff_cold, capcode 0,
+       1.5 V.
+   * - R13
+     - The link conducted at high-band crests, 322 MHz/V of pushing at
+       ff_cold and 814 MHz/V at tt with the band pin 0.1 V below vdd.
+     - serious
+     - Confirmed first: the pushing bench at ff_cold with the link's gate
+       held 1 V above vdd (a bench-only netlist edit) gave 22.6 MHz/V. The
+       link is now two pfets in series on each side, so in the high band
+       the midpoint charges to a crest less a threshold and holds the
+       other device off, and its gate is driven to vdd whatever the band
+       pin's level.
+     - pushing (stretch) at every corner: 21.4 MHz/V at ff_cold, 6.7 MHz/V
+       at tt; project row pushing_band_low (band pin 0.1 V below vdd, tt).
+   * - R14
+     - ff_cold, band 0, capcode 0, 1.5 V (4.82 GHz) calibrated to 0.831 V
+       at code 0.
+     - serious
+     - The low band's extra leg runs only from capcode 4 up (c2 or c3), so
+       the base follows the tank. Start-up of the base alone is shown at
+       the weakest tank of each setting.
+     - project rows function_top and function_top_window (band 0,
+       capcode 0, 1.5 V, every corner; band 1 lies above 5.0 GHz there and
+       is printed by device_stress_top) and startup_base_only (band 0,
+       capcode 3, 0.3 V). After: 0.52 V at code 0, 4.85 GHz (ff_cold).
+   * - R15
+     - The detector regulated a single-ended crest that the common-mode
+       ripple flattens, so at ss_hot, 4.0 GHz a trip 30 mV low picked code 0
+       at 0.489 V.
+     - serious
+     - A clamp on each follower gate holds its trough one clamp drop under
+       a line set one matching diode drop above vtarget, so the detector
+       reads the peak-to-peak swing of each side, which the ripple does not
+       change. On a sine with 60 mV of ripple at twice the carrier the trip
+       moves by less than 6 mV of swing, against about 10% before.
+     - trip bench (benches/trip.py) on the tank's own waveform, 30 fixed
+       seeds, statistic 3 sigma, at 4.0 and 5.0 GHz, tt, ss_hot and ff_cold:
+       project rows trip_floor (trip at least 0.5 V) and trip_top (trip
+       times the code 0 to 1 step at most 0.8 V). At ss_hot and 4.0 GHz the
+       trip was 0.543 V with 18.9 mV of sigma on the first detector (0.487 V
+       at 3 sigma low) and is 0.602 V with 13.1 mV now.
+   * - R16
+     - The tail mirror's gate lines were unfiltered, 0.72 nA/sqrt(Hz) of
+       tail noise at 1 MHz at ss_hot, about -98 dBc/Hz at 5.0 GHz through
+       26 MHz/mA.
+     - serious
+     - The gate lines that carry no code steps are filtered and the
+       remaining devices sized for flicker noise (tail_dac).
+     - project row tail_noise (tail_noise bench, every corner, at most
+       0.1 nA/sqrt(Hz)); the edges bench prints
+       ``current_sensitivity_mhz_per_ma`` from a code 8 and a code 9 run at
+       its search point.
+   * - R17
+     - The range spanned 3.918 (ff_cold) to 5.137 GHz (ss_hot), no room for
+       the wiring of the drawn core.
+     - serious
+     - Moving capacitance from the fixed MIM into the bank (unit 3.5 um,
+       fixed 10.0 um) gave 3.825 to 5.329 GHz on the schematic, but at
+       ss_hot, capcode 15 and code 0 the oscillator no longer started
+       (1.4e-7 V in band 0). The bank keeps its 3.2 um unit, and the fixed
+       MIM is trimmed on the extracted core instead. The extraction lowered
+       the top at ss_hot from 5.19 to 4.82 GHz (schematic cells and fixed
+       MIM of 10.5 um against the drawn vco_core, cap_bank and
+       varactor_pair), and a fixed MIM of 9.25 um brought it back. The
+       schematic alone no longer keeps the 3% at each end, because the
+       margin is held where the rows judge it.
+     - coverage rows on the extracted core: 3.880 GHz at ff_cold and
+       5.172 GHz at ss_hot, 3.0% and 3.4% beyond the ends, with 101 MHz of
+       least overlap (coverage bench, extracted vco_core, cap_bank and
+       varactor_pair).
+
+Crossing runs
+-------------
+
+Each block's shortest bench ran once at the crossings of the
+specification's ranges, outside sign-off, with ``make crossings`` (``signoff
+sim benches/crossings.toml BENCH --corner CORNER``, every cell as schematic).
+The corners are slow and cold (ss, 1.62 V, -40 C, res and cap high), fast and
+hot at low supply (ff, 1.62 V, 125 C, res and cap low), and passives against
+transistors (ff with res and cap high, ss with res and cap low, both at
+1.8 V and 27 C). No block stopped working or missed a row there, so no case
+was added as a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure (limit)
+     - ss_cold
+     - ff_hot_low
+     - ff_passives_high
+     - ss_passives_low
+   * - startup.amp_v, band 0 / band 1 (at least 0.1 V)
+     - 0.374 / 0.331
+     - 0.462 / 0.381
+     - 0.410 / 0.337
+     - 0.491 / 0.430
+   * - dac_step error 7 to 8 / 8 to 4 (at most 2%)
+     - 0.09 / 0.17
+     - 0.07 / 0.15
+     - 0.50 / 0.41
+     - 0.38 / 0.37
+   * - detector.peak_error_mv (-15 to 15)
+     - -2.5
+     - 4.5
+     - -4.5
+     - 4.5
+   * - comparator.delay_ps (at most 15600)
+     - 7721
+     - 395
+     - 352
+     - 585
+   * - tail_noise.worst_na (at most 0.1)
+     - 0.062
+     - 0.059
+     - 0.061
+     - 0.062
+   * - pushing.mhz_per_v (stretch, at most 40)
+     - 14.7
+     - 23.3
+     - 15.9
+     - 14.5

@@ -13,7 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-from jewel_tank import measure
+from jewel_tank import measure, stress
+
+ROOT = Path(__file__).resolve().parents[1]
 
 COUPLING = 0.17
 MODE_RATIO = math.sqrt((1 + COUPLING) / (1 - COUPLING))
@@ -52,12 +54,6 @@ def purity_db(time, v, start, stop, carrier_hz, high_band):
     return measure.mode_purity_db(time, v, start, stop, carrier_hz, other_hz)
 
 
-def largest_device_voltage(data):
-    """Largest voltage between any two terminals of the core's devices."""
-    nodes = [data[name] for name in CORE_NODES] + [np.zeros_like(data["time"])]
-    return max(float(np.max(np.abs(a - b))) for a, b in itertools.combinations(nodes, 2))
-
-
 def calibrated(data):
     """Figures of a calibrated run: the last 100 ns after done."""
     time = data["time"]
@@ -84,13 +80,16 @@ def calibrated(data):
         "power_mw": power * 1e3,
         "tailcode": code,
         "shortfall": int(data["shortfall"][-1] > supply / 2),
-        "device_max_v": largest_device_voltage(data),
     }
 
 
 def function(folder):
     data = measure.read_wrdata(folder / "function.txt", FUNCTION_VECTORS, single_scale=True)
-    return calibrated(data)
+    figures = calibrated(data)
+    nodes = measure.read_wrdata(folder / "function_nodes.txt", stress.SAVED_NETS, single_scale=True)
+    devices = stress.device_terminals(ROOT / "spice" / "jewel_tank.spice", ROOT / "build" / "netlist")
+    figures["stress_v"], _ = stress.largest_v(nodes, devices)
+    return figures
 
 
 def phase_deg(time, reference, v):

@@ -10,7 +10,7 @@ xvaractor2 p2 n2 vtune vbias vss varactor_pair
 
 * gm1 and gm2 with their tails
 xcore p1 n1 p2 n2 tail1 tail2 band vdd vss vco_core
-xdac vdd vss iref osc_on band t0 t1 t2 t3 tail1 tail2 vbn tail_dac
+xdac vdd vss iref osc_on band t0 t1 t2 t3 tail1 tail2 vbn c2 c3 tail_dac
 
 * amplitude detection
 xdetector vdd vss p1 n1 vbias vtarget vbn det rep peak_detector

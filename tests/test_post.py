@@ -75,18 +75,6 @@ def test_purity_looks_for_the_other_mode_on_the_band_side():
     assert post.purity_db(time, above, 0, 100e-9, carrier, high_band=True) > 60.0
 
 
-def test_device_voltage_includes_ground():
-    time = np.linspace(0, 1e-9, 11)
-    data = {"time": time}
-    for name in post.CORE_NODES:
-        data[name] = np.full_like(time, 1.0)
-    data["p1"] = np.full_like(time, 2.2)
-    data["tail2"] = np.full_like(time, -0.3)
-    assert post.largest_device_voltage(data) == pytest.approx(2.5)
-    data["tail2"] = np.full_like(time, 0.5)
-    assert post.largest_device_voltage(data) == pytest.approx(2.2)
-
-
 # start-up amplitude
 
 def test_startup_amplitude_of_a_dead_oscillator(tmp_path):

@@ -42,10 +42,3 @@ C {lab_pin.sym} 300 170 0 0 {name=l21 lab=vbias}
 C {lab_pin.sym} 300 230 0 0 {name=l22 lab=gn}
 C {lab_pin.sym} 280 200 0 0 {name=l23 lab=vss}
 T {matches R1} 340 155 0 0 0.2 0.2 {}
-T {wire loads} 600 -60 0 0 0.3 0.3 {}
-C {capa.sym} 600 0 0 0 {name=cw_gp value=3f}
-C {lab_pin.sym} 600 -30 0 0 {name=l24 lab=gp}
-C {lab_pin.sym} 600 30 0 0 {name=l25 lab=vss}
-C {capa.sym} 750 0 0 0 {name=cw_gn value=3f}
-C {lab_pin.sym} 750 -30 0 0 {name=l26 lab=gn}
-C {lab_pin.sym} 750 30 0 0 {name=l27 lab=vss}

@@ -1,9 +1,9 @@
 * the whole analog top in its bench: supply, references, pins, load and start-up kick
 * expects .param vdd band capcode vtune kick_ns, and the nets osc_on_drive and t0_drive to t3_drive
 
-* amplitude reference, below the detector bench's 1.46 V because the tank's
-* common-mode ripple at twice the carrier flattens each single-ended crest
-.param vtarget=1.42
+* trough reference of the detector clamps, where a higher vtarget gives a smaller swing
+* 0.75 V trips the loop near 0.6 V peak differential on the tank's own waveform (trip bench)
+.param vtarget=0.75
 
 * supplies, the ip apart from the divider load
 vsupply vdd 0 {vdd}
@@ -19,7 +19,10 @@ vtune_source vtune_ref 0 {vtune}
 rtune_source vtune_ref vtune 1k
 
 * band and capacitor code pins, each through 1k to the bench's logic supply or to ground
-rband_high vdd_bench band {1k + (1 - band) * 1t}
+* band_drop lowers the band pin's high level below the supply
+.param band_drop=0
+vband_level vdd_bench band_level {band_drop}
+rband_high band_level band {1k + (1 - band) * 1t}
 rband_low band 0 {1k + band * 1t}
 rc0_high vdd_bench c0 {1k + (1 - (capcode - 2 * floor(capcode / 2))) * 1t}
 rc0_low c0 0 {1k + (capcode - 2 * floor(capcode / 2)) * 1t}

@@ -33,8 +33,24 @@ centre-tapped windings of 3 nH, coupling 0.17 and a series resistance that
 gives Q = 10 at 4.5 GHz on each winding, with no temperature coefficient. It
 stays outside the drawn core. Each winding carries a 4-bit cap_mim_m3_1 bank
 with nfet_01v8 switches and an nfet_01v8 inversion-mode varactor pair tuned
-from 0.3 to 1.5 V. In the low band a pfet_01v8 link between the windings
-damps the odd mode, which alone puts voltage across it.
+from 0.3 to 1.5 V. In the low band a link of two series pfet_01v8 devices
+on each side between the windings damps the odd mode, which alone puts
+voltage across it. In the high band its gate sits at vdd and the midpoint
+charges to a crest less a threshold, which holds the link off at the crests
+above the supply. The tail DAC's base legs run on their own filtered gate
+line, and the low band's extra base leg runs only from capcode 4 up, so the
+base current follows the tank. The detector clamps the trough of each
+coupled follower gate, so it reads the peak-to-peak swing of each side,
+which the tank's common-mode ripple does not move.
+
+The core is drawn in Magic from one Tcl script a cell (layout/): vco_core,
+cap_bank, varactor_pair and a common-centroid tail_dac of one unit device in
+a ring of dummies. `make layout` writes the GDS under build/layout, and the
+picture below is generated from it by `make layout-png`
+(doc/generated_core_layout.png, cells from left to right vco_core,
+cap_bank, varactor_pair and tail_dac).
+
+![drawn core](doc/generated_core_layout.png)
 
 ## Results
 
@@ -106,7 +122,7 @@ final commit took about 26 minutes on 8 cores, of which the spec check took
 | osc_on | in | 1 runs the tails, 0 stops the oscillator |
 | iref | in | 20 uA from the bench reference into the DAC |
 | vbias | in | 1.2 V reference for the varactor gates and detector followers |
-| vtarget | in | amplitude reference at the replica, 1.42 V |
+| vtarget | in | trough reference of the detector's clamps, 0.75 V; a higher vtarget gives a smaller swing |
 | clk | in | 32 MHz clock of the comparator and the calibration logic |
 | above | out | 1 when the detected amplitude exceeds the target |
 | outp, outn | out | buffer outputs into the divider |
@@ -115,9 +131,9 @@ The calibration logic (rtl/calibration_fsm.sv) has inputs clk, rst_n, en and
 above, and outputs osc_on, tailcode[3:0], done and shortfall. It drives the
 analog blocks through sky130_fd_sc_hd__buf_2.
 
-The band and code pins are logic levels of vdd. A band high below vdd lets
-the low-band link conduct at the crests in the high band: with the pins held at 1.8 V while vdd moved by
-0.1 V, the pushing bench read 814 MHz/V (`signoff sim`, tt, schematic).
+The band and code pins are logic levels of vdd. The link's own driver sets
+its gate, so a band pin 0.1 V below vdd no longer lets the link conduct
+(project row pushing_band_low).
 
 ## Use
 
@@ -126,6 +142,9 @@ make demo     # whole circuit at tt in both bands, with the calibration logic in
 make check    # what CI runs: netlists, logic model, pytest, then signoff run
 make sim BENCH=coverage CORNER=ss_hot     # one bench at one corner while designing
 make sim BENCH=edges CORNER=tt SIM_ARGS='--samples 0 --at fghz=4.0,5.0'
+make layout   # the drawn cells, build/layout/CELL.gds and .mag
+make crossings    # each block's shortest bench at the crossings of the ranges, outside CI
+make layout-png   # doc/generated_core_layout.png from the drawn cells
 ```
 
 `make demo` prints frequency (`f_ghz`), amplitude (`amp_v`), done time
@@ -134,8 +153,8 @@ check` is the project's test command, and `.ci/run` calls it after it installs
 a Python environment with numpy and pytest.
 
 Sign-off needs the `signoff` command, a tool of this project's environment
-alongside xschem, ngspice 45 with XSPICE, Icarus Verilog 13 and the sky130A
-PDK under PDK_ROOT. Its last line is the verdict, and only `SIGNOFF PASS`
+alongside xschem, ngspice 45 with XSPICE, Icarus Verilog 13, Magic and the
+sky130A PDK under PDK_ROOT. Its last line is the verdict, and only `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that every failing item is on the
 pending list in signoff/pending, which CI prints, with its reason and best
 figure.
