@@ -158,9 +158,10 @@ that hold each repair run in every sign-off run.
        the largest |VGS|, |VGD| or |VDS| of each device of vco_core,
        cap_bank, varactor_pair, output_buffer and the detector's followers
        over the whole run, at most 1.98 V. Before the driver rails and the
-       divider: 2.13 V (link driver) and 2.09 V (bank switch) at ff_cold.
-       After: 1.83 V (band 0) and 1.73 V (band 1) at ff_cold, capcode 0,
-       1.5 V.
+       divider: 2.13 V (link driver) and 2.09 V (bank switch) at ff_cold
+       (schematic runs). In the sign-off run of 2026-12-22 (extracted core)
+       the worst is 1.968 V at ff_cold, the detector followers' drain to
+       source at power-up, and the tank's own devices reach 1.86 V.
    * - R13
      - The link conducted at high-band crests, 322 MHz/V of pushing at
        ff_cold and 814 MHz/V at tt with the band pin 0.1 V below vdd.
@@ -171,8 +172,12 @@ that hold each repair run in every sign-off run.
        the midpoint charges to a crest less a threshold and holds the
        other device off, and its gate is driven to vdd whatever the band
        pin's level.
-     - pushing (stretch) at every corner: 21.4 MHz/V at ff_cold, 6.7 MHz/V
-       at tt; project row pushing_band_low (band pin 0.1 V below vdd, tt).
+     - pushing (stretch) at every corner and the project row
+       pushing_band_low (band pin 0.1 V below vdd, tt). In the sign-off run
+       of 2026-12-22 (extracted core): 29.6 MHz/V at ff_cold, 18.5 MHz/V at
+       tt with the band pin low, but 342 MHz/V at ss_cold, listed in
+       signoff/pending (14.7 MHz/V at ss_cold with every cell as
+       schematic).
    * - R14
      - ff_cold, band 0, capcode 0, 1.5 V (4.82 GHz) calibrated to 0.831 V
        at code 0.
@@ -183,7 +188,9 @@ that hold each repair run in every sign-off run.
      - project rows function_top and function_top_window (band 0,
        capcode 0, 1.5 V, every corner; band 1 lies above 5.0 GHz there and
        is printed by device_stress_top) and startup_base_only (band 0,
-       capcode 3, 0.3 V). After: 0.52 V at code 0, 4.85 GHz (ff_cold).
+       capcode 3, 0.3 V). Sign-off run of 2026-12-22 (extracted core):
+       0.581 to 0.679 V at 4.33 to 4.72 GHz, and 0.249 V of start-up at
+       ss_hot.
    * - R15
      - The detector regulated a single-ended crest that the common-mode
        ripple flattens, so at ss_hot, 4.0 GHz a trip 30 mV low picked code 0
@@ -210,7 +217,10 @@ that hold each repair run in every sign-off run.
      - project row tail_noise (tail_noise bench, every corner, at most
        0.1 nA/sqrt(Hz)); the edges bench prints
        ``current_sensitivity_mhz_per_ma`` from a code 8 and a code 9 run at
-       its search point.
+       its search point. Sign-off run of 2026-12-22 (extracted core):
+       0.055 to 0.068 nA/sqrt(Hz) of tail noise, and -19 to -31 MHz per mA of
+       supply current at 5.0 GHz (the phase-noise model, not built yet, combines
+       the two).
    * - R17
      - The range spanned 3.918 (ff_cold) to 5.137 GHz (ss_hot), no room for
        the wiring of the drawn core.
@@ -225,10 +235,9 @@ that hold each repair run in every sign-off run.
        varactor_pair), and a fixed MIM of 9.25 um brought it back. The
        schematic alone no longer keeps the 3% at each end, because the
        margin is held where the rows judge it.
-     - coverage rows on the extracted core: 3.880 GHz at ff_cold and
-       5.172 GHz at ss_hot, 3.0% and 3.4% beyond the ends, with 101 MHz of
-       least overlap (coverage bench, extracted vco_core, cap_bank and
-       varactor_pair).
+     - coverage rows on the extracted core, sign-off run of 2026-12-22:
+       3.879 GHz at ff_cold and 5.169 GHz at ss_hot, 3.0% and 3.4% beyond
+       the ends, with 96.9 MHz of least overlap (ss_cold).
 
 Crossing runs
 -------------

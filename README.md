@@ -54,61 +54,85 @@ cap_bank, varactor_pair and tail_dac).
 
 ## Results
 
-Every figure below comes from the schematic (the core is not drawn yet), in
-the `signoff run signoff/jewel_tank.toml` of 2026-12-21 made by `.ci/run` in
-a fresh clone of this commit's circuits. The edges rows ran three fixed-seed
-mismatch samples at each corner. Corners are tt (1.8 V, 27 C), ss_cold and
-ss_hot (1.62 V, -40 and 125 C, res and cap high) and ff_cold (1.98 V, -40 C,
-res and cap low).
+Every figure below comes from the `signoff run signoff/jewel_tank.toml` of
+2026-12-22 made by `.ci/run` in a fresh clone of commit 80fa8d9. The four
+drawn core cells (vco_core, cap_bank, varactor_pair and tail_dac) were
+simulated as extracted from their layouts, with the tail DAC's parallel
+fingers merged, and the detector, comparator, output buffer and the kit's
+buffers as schematics, which the tool reports as "met on the schematic". The
+edges rows ran three fixed-seed mismatch samples at each corner and the trip
+rows thirty. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40
+and 125 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low).
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
-| coverage_low_end | at most 4.0 GHz | 3.918 GHz | ff_cold | 3.490 to 3.918 | met |
-| coverage_high_end | at least 5.0 GHz | 5.137 GHz | ss_hot | 5.137 to 5.673 | met |
-| coverage_no_gap | at least 0 MHz | 108.6 MHz | ss_cold | 108.6 to 135.0 | met |
-| amplitude (4.0 and 5.0 GHz) | 0.5 to 0.8 V | 0.533 V | ss_hot, 4.0 GHz, sample 3 | 0.533 to 0.656 | met |
-| mode_purity | at least 30 dB | 77.5 dB | ss_cold, 5.0 GHz, sample 2 | 77.5 to 86.3 | met |
+| coverage_low_end | at most 4.0 GHz | 3.879 GHz | ff_cold | 3.522 to 3.879 | met |
+| coverage_high_end | at least 5.0 GHz | 5.169 GHz | ss_hot | 5.169 to 5.611 | met |
+| coverage_no_gap | at least 0 MHz | 96.9 MHz | ss_cold | 96.9 to 116.4 | met |
+| amplitude (4.0 and 5.0 GHz) | 0.5 to 0.8 V | 0.588 V | ss_cold, 4.0 GHz, sample 1 | 0.588 to 0.672 | met |
+| mode_purity | at least 30 dB | 79.3 dB | ff_cold, 5.0 GHz, sample 1 | 79.3 to 84.9 | met |
 | calibration | at most 500 ns | 234.4 ns | ss_cold | 234.3 to 234.4 | met |
-| power | at most 18 mW | 11.38 mW | tt, band 1, capcode 15 | 7.79 to 11.38 | met |
-| function_tt | 0.5 to 0.8 V | 0.599 V | tt, band 0 | 0.599 to 0.608 | met |
-| function | 0.5 to 0.8 V | 0.544 V | ss_hot, band 0 | 0.544 to 0.670 | met |
-| startup | at least 0.1 V | 0.197 V | ss_hot, band 1 | 0.197 to 0.579 | met |
-| pushing (stretch) | at most 40 MHz/V | 322 MHz/V | ff_cold | 0.9 to 322 | missed |
+| power | at most 18 mW | 12.34 mW | tt, band 1, capcode 15 | 7.96 to 12.34 | met |
+| function_tt | 0.5 to 0.8 V | 0.608 V | tt, band 0 | 0.608 to 0.633 | met |
+| function | 0.5 to 0.8 V | 0.574 V | ss_cold, band 0 | 0.574 to 0.648 | met |
+| startup | at least 0.1 V | 0.181 V | ss_hot, band 1 | 0.181 to 0.538 | met |
+| pushing (stretch) | at most 40 MHz/V | 342 MHz/V | ss_cold | 15.1 to 342 | missed, listed |
 | phase_noise, model_agreement_low and _high | | | | | model not built |
 | fsm_bench, fsm_reset, flow_routing, flow_setup, flow_hold | | | | | not built |
 
-The project's own rows, from the design review, in the same run:
+The project's own rows, from the two design reviews, in the same run:
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| dac_settling_up, dac_settling_down | at most 2% | 0.36% | ff_cold | met |
-| detector_error | -15 to 15 mV | 4.5 mV | ff_cold | met |
+| dac_settling_up, dac_settling_down | at most 2% | 0.68% | ss_hot | met |
+| tail_noise | at most 0.1 nA/sqrt(Hz) | 0.068 | ff_cold | met |
+| detector_error | -15 to 15 mV | -3.5 mV | ss_hot | met |
 | comparator_delay | at most 15.6 ns | 7.72 ns | ss_cold | met |
-| winding_ratio_low | at least 0.9 | 0.656 | ss_hot | missed, listed |
-| winding_ratio_high | at least 0.9 | 0.942 | ss_cold | met |
-| winding_ratio_low_top, winding_ratio_high_top | at most 1.1 | 1.047 | ff_cold | met |
-| low_band_mode | at most 45 deg | 17.9 deg | ss_hot | met |
-| high_band_mode | at most 45 deg | 2.1 deg | ss_cold | met |
+| trip_floor (mean less 3 sigma, 30 seeds) | at least 0.5 V | 0.563 V | ss_hot, 5.0 GHz | met |
+| trip_top (mean plus 3 sigma, 30 seeds) | at most 0.8 V | 0.743 V | ff_cold, 5.0 GHz | met |
+| device_stress, device_stress_top | at most 1.98 V | 1.968 V | ff_cold | met |
+| function_top | 0.5 to 0.8 V | 0.581 V | ss_cold, capcode 0, 1.5 V | met |
+| function_top_window | 4.0 to 5.0 GHz | 4.719 GHz | ff_cold | met |
+| startup_base_only | at least 0.1 V | 0.249 V | ss_hot, capcode 3 | met |
+| pushing_band_low | at most 40 MHz/V | 18.5 MHz/V | tt | met |
+| winding_ratio_low | at least 0.9 | 0.653 | ss_hot | missed, listed |
+| winding_ratio_high | at least 0.9 | 0.984 | ss_cold | met |
+| winding_ratio_low_top, winding_ratio_high_top | at most 1.1 | 1.085 | ff_cold | met |
+| low_band_mode | at most 45 deg | 36.6 deg | ss_hot | met |
+| high_band_mode | at most 45 deg | 1.7 deg | ff_cold | met |
 
-At capcode 8 and 0.9 V the function bench in the same run gives 4.102 GHz
-in the low band and 4.837 GHz in the high band at tt, a ratio of 1.179
-against sqrt((1+k)/(1-k)) = 1.187 for k = 0.17, so the high band runs in the
-odd mode. The same bench prints the largest voltage between any two
-terminals of the core's devices (drain and gate to ground included): 2.22 V
-at tt and 2.70 V at ff_cold in the high band. That figure is printed only;
-stress per terminal pair has not been judged yet.
+The device_stress figure at ff_cold is the detector followers' drain to
+source at power-up, the supply against a hold node still at ground. The
+tank's own devices reach at most 1.86 V there (link, warm-up at code 8).
+The stretch row pushing misses at ss_cold only, at tail code 8, where the
+tank swings 1.1 to 1.2 V. The same bench gave 14.7 MHz/V at ss_cold with
+every cell as schematic (`make crossings`), and the cause on the extracted
+core has not been found yet.
+
+The drawn cells pass their own configurations (signoff/CELL.toml) in the
+same `.ci/run`: zero DRC errors, an LVS match, and the startup row on the
+extracted cell with the rest as schematic. The wiring column is the
+extracted parasitic capacitance that the tool reports, and the two planted
+faults (a via left out of gm2's tail in vco_core, both tail base legs at 32
+of 66 units in tail_dac) were caught by lvs and by the startup row.
+
+| cell | area | wiring | startup, worst | verdict |
+|---|---|---|---|---|
+| vco_core | 1408 um2 | 235 fF | 0.201 V | SIGNOFF PASS |
+| cap_bank | 3197 um2 | 186 fF | 0.181 V | SIGNOFF PASS |
+| varactor_pair | 1397 um2 | 121 fF | 0.195 V | SIGNOFF PASS |
+| tail_dac | 98698 um2 | 6099 fF | 0.197 V | SIGNOFF PASS |
 
 ## Run time
 
-One whole-circuit run (400 ns, the calibration logic in d_cosim, 8 ps
-maximum step) takes 173 CPU seconds, against the plan's budget of 2 CPU
-minutes. That is the ngspice user time of the function deck at tt, band 1,
-from the sign-off run above, run again alone. One search run of the edges
-bench takes 8.0 CPU seconds (search_1 at tt, 5.0 GHz, from the same run, run
-again alone). The searches of that run needed 3 to 5 such runs, so a search
-takes 24 to 40 CPU seconds against a budget of 30 s. The `.ci/run` of the
-final commit took about 26 minutes on 8 cores, of which the spec check took
-1386 s.
+One whole-circuit run on the extracted core (400 ns, the calibration logic
+in d_cosim, 8 ps maximum step) takes 210 CPU seconds, against the plan's
+budget of 2 CPU minutes and 173 s on the schematic. That is the ngspice user
+time of the function deck at tt, band 1, capcode 8, run alone from a
+`signoff sim` folder of the same commit. The whole `.ci/run` took 4294 s (72 minutes) on
+8 cores, of which the spec check of jewel_tank took 3522 s, against an aim
+of 30 minutes. The edges rows (24 whole-circuit runs with their searches)
+and the trip rows (180 samples of about 27 CPU seconds) take most of it.
 
 ## Ports
 
