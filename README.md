@@ -105,9 +105,12 @@ The device_stress figure at ff_cold is the detector followers' drain to
 source at power-up, the supply against a hold node still at ground. The
 tank's own devices reach at most 1.86 V there (link, warm-up at code 8).
 The stretch row pushing misses at ss_cold only, at tail code 8, where the
-tank swings 1.1 to 1.2 V. The same bench gave 14.7 MHz/V at ss_cold with
-every cell as schematic (`make crossings`), and the cause on the extracted
-core has not been found yet.
+tank swings 1.1 to 1.2 V. The same bench at ss_cold gives 15.3 MHz/V with
+Magic's own tail_dac netlist instead of the merged one and 11.9 MHz/V with
+the tail_dac schematic (`signoff sim`, one bench at one corner), while the
+DAC currents agree within 0.2%. The high-supply run settles 70 MHz lower,
+which points to a second oscillation state at code 8 rather than to supply
+pushing. It is listed in signoff/pending and not resolved.
 
 The drawn cells pass their own configurations (signoff/CELL.toml) in the
 same `.ci/run`: zero DRC errors, an LVS match, and the startup row on the
