@@ -6,13 +6,13 @@ whole circuit then calibrates there from power-up with the logic in d_cosim.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from jewel_tank import post  # noqa: E402
+from jewel_tank.ngspice import run_deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TUNE_RANGE = (0.3, 1.5)
@@ -77,13 +77,7 @@ class Bench:
         self.supplies = {}
 
     def ngspice(self, name, text):
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(text)
-        result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", deck.name],
-                                cwd=self.folder, stdin=subprocess.DEVNULL,
-                                stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            raise RuntimeError(f"ngspice failed on {deck}, see {name}.log")
+        return run_deck(self.folder, name, text)
 
     def frequency_ghz(self, capcode, vtune, tailcode=8):
         self.runs += 1

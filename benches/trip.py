@@ -1,7 +1,6 @@
 """trip: peak differential amplitude at which the calibration loop trips on the tank's own waveform."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from jewel_tank import measure  # noqa: E402
+from jewel_tank.ngspice import run_deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -119,15 +119,7 @@ class Bench:
         self.band, self.capcode, self.vtune = CONDITIONS[self.fghz]
 
     def ngspice(self, name, text):
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(text)
-        result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", deck.name],
-                                cwd=self.folder, stdin=subprocess.DEVNULL,
-                                stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-        log = (self.folder / f"{name}.log").read_text(errors="replace")
-        if result.returncode != 0 or "simulation(s) aborted" in log:
-            raise RuntimeError(f"ngspice failed on {deck}, see {name}.log")
-        return log
+        return run_deck(self.folder, name, text)
 
     def tank(self):
         self.ngspice("tank", TANK_DECK.format(

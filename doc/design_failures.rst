@@ -52,6 +52,15 @@ Wider bank stopped start-up at ss_hot
    link 24 um (0.167 and 0.157 V), and the fixed MIM is trimmed on the
    extracted core instead.
 
+Pushing at ss_cold on the extracted core
+   The sign-off run of 2026-12-22 read 342 MHz/V at ss_cold, tail code 8,
+   against 15 to 30 MHz/V at the other corners. The same bench gives
+   15.3 MHz/V with Magic's own tail_dac netlist instead of the merged one,
+   11.9 MHz/V with the tail_dac schematic and 16.4 MHz/V with the band pin
+   0.1 V low, while the tail currents and gate lines agree within 0.2%. The
+   run at 1.72 V settles 70 MHz lower, which points to a second oscillation
+   state at code 8. Not fixed; the stretch row is listed in signoff/pending.
+
 Winding ratio in the low band
    In the low band the secondary is passive and fed only through the
    coupling, so |V2/V1| is set by k and the winding Q, about

@@ -341,12 +341,4 @@ rect metal1 $left_edge [expr {$vss_y - $vss_height / 2.0}] [expr {-$left_edge}] 
 rect metal1 $left_edge [expr {$vss_y - $vss_height / 2.0}] [expr {$left_edge + 0.5}] [expr {$vss_y + $vss_height / 2.0}]
 label vss center metal1
 
-select top cell
-drc check
-drc catchup
-puts "drc errors: [drc list count total]"
-puts "size: [box size]"
-
-save $cell
-gds write $cell.gds
-quit -noprompt
+finish $cell

@@ -104,3 +104,15 @@ proc via_stack {x1 y1 x2 y2 {top via2}} {
         rect via2 $x1 $y1 $x2 $y2
     }
 }
+
+# first count of drc errors, then the cell and its gds
+proc finish {cell} {
+    select top cell
+    drc check
+    drc catchup
+    puts "drc errors: [drc list count total]"
+    puts "size: [box size]"
+    save $cell
+    gds write $cell.gds
+    quit -noprompt
+}

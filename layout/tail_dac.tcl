@@ -700,10 +700,4 @@ foreach port $ports {
     port make
 }
 
-save $cell
-select top cell
-drc check
-drc catchup
-puts "drc errors: [drc list count total]"
-gds write $cell.gds
-quit -noprompt
+finish $cell

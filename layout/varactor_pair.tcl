@@ -163,12 +163,4 @@ rect metal1 $left_edge 0 $right_edge $bus_height
 rect metal1 $left_edge 0 [expr {$left_edge + 0.5}] $bus_height
 label vss center metal1
 
-select top cell
-drc check
-drc catchup
-puts "drc errors: [drc list count total]"
-puts "size: [box size]"
-
-save $cell
-gds write $cell.gds
-quit -noprompt
+finish $cell

@@ -695,10 +695,4 @@ foreach {x1 x2} $rails {
 }
 tag vss metal1 $rail_x1 $bottom_edge $rail_x2 [expr {$bottom_edge + 0.5}]
 
-select top cell
-drc check
-drc catchup
-puts "drc errors: [drc list count total]"
-save $cell
-gds write $cell.gds
-quit -noprompt
+finish $cell
