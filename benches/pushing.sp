@@ -15,10 +15,16 @@ op
 let supply_low = v(vdd) - 0.1
 let supply_high = v(vdd) + 0.1
 set supply_high_value = $&supply_high
+
+* reset between the runs, because a second tran after alter starts from the
+* first run's device states and kicks the varactor gates off their bias
+reset
 alter vsupply = $&supply_low
 alter vbench = $&supply_low
 tran 3p 10n 0 3p
 wrdata pushing_low.txt v(xdut.p1)-v(xdut.n1)
+
+reset
 alter vsupply = $supply_high_value
 alter vbench = $supply_high_value
 tran 3p 10n 0 3p

@@ -52,14 +52,24 @@ Wider bank stopped start-up at ss_hot
    link 24 um (0.167 and 0.157 V), and the fixed MIM is trimmed on the
    extracted core instead.
 
-Pushing at ss_cold on the extracted core
+Pushing at ss_cold read from a corrupted second run
    The sign-off run of 2026-12-22 read 342 MHz/V at ss_cold, tail code 8,
-   against 15 to 30 MHz/V at the other corners. The same bench gives
-   15.3 MHz/V with Magic's own tail_dac netlist instead of the merged one,
-   11.9 MHz/V with the tail_dac schematic and 16.4 MHz/V with the band pin
-   0.1 V low, while the tail currents and gate lines agree within 0.2%. The
-   run at 1.72 V settles 70 MHz lower, which points to a second oscillation
-   state at code 8. Not fixed; the stretch row is listed in signoff/pending.
+   against 15 to 30 MHz/V at the other corners. The bench ran its second
+   transient (supply 0.1 V high) straight after the first with only an
+   alter between them. That run printed a correct initial solution, but
+   ngspice started it from the first run's device states: the tank swung
+   from 1.4 to 2.9 V in the first 0.2 ns and the varactor gates of the two
+   windings were thrown to 0.37 and 2.05 V, against their 1.2 V bias. At
+   ss_cold their bias resistors are slowest, so the gates were still 0.4 V
+   off at 10 ns and the frequency was still drifting by 3 MHz/ns. The
+   other netlists of tail_dac only happened to give a milder start. Fix: a
+   reset before each of the two runs. The bench now reads 16.4 MHz/V at
+   ss_cold and the same 29.6 and 18.5 MHz/V as before at ff_cold and tt
+   (`signoff sim signoff/jewel_tank.toml pushing --corner CORNER`, extracted
+   core). The coverage bench already resets between its runs. The trip
+   bench bisects in one deck too, but its detector levels fall on one
+   straight line against the scale from the first step to the last, so
+   its runs show no carried state.
 
 Winding ratio in the low band
    In the low band the secondary is passive and fed only through the
@@ -71,9 +81,23 @@ Winding ratio in the low band
    75 ohm, and the low-band ratio stays below the plan's 0.9, as listed in
    signoff/pending. The winding's series resistance is fixed, so its Q falls
    to 8.9 at 4.0 GHz and the bound is about 0.83 there. Only an active drive
-   of the secondary in the low band could reach 0.9, and it was not tried.
+   of the secondary in the low band could reach 0.9.
    The series link of this revision leaves 0.70 at ss_hot on the extracted
    core.
+
+   The third attempt was that active drive, as a netlist edit of the
+   extracted core outside sign-off: the secondary's drain dummies (M3a and
+   M3b) were rewired as an in-phase pair on tail1, gate n1 to drain p2 and
+   gate p1 to drain n2. At ss_hot, band 0, tail code 8, the ratio rose
+   from 0.81 and 0.82 to 0.96 (capcode 0) and from 0.69 and 0.72 to 0.97
+   and 0.98 (capcode 15), at vtune 0.3 and 1.5 V. The pair's capacitance
+   lowered the low band by 1.9% at capcode 0 and 3.7% at capcode 15, which
+   takes more than the 97 MHz least overlap between the bands, and in the
+   high band the same pair would drive the even mode against Gm2. The drive
+   therefore needs its own tail, switched off in the high band, and a
+   smaller fixed MIM on both windings to win back the range. That changes
+   vco_core, tail_dac and both layouts, and it is not part of this
+   revision. The row stays listed with these figures.
 
 Base current too high for the tank
    With 1.8 mA per tail the oscillator at code 0 already gave 1.02 V at the

@@ -174,10 +174,11 @@ that hold each repair run in every sign-off run.
        pin's level.
      - pushing (stretch) at every corner and the project row
        pushing_band_low (band pin 0.1 V below vdd, tt). In the sign-off run
-       of 2026-12-22 (extracted core): 29.6 MHz/V at ff_cold, 18.5 MHz/V at
-       tt with the band pin low, but 342 MHz/V at ss_cold, listed in
-       signoff/pending (14.7 MHz/V at ss_cold with every cell as
-       schematic).
+       of 2026-12-22 (extracted core): 29.6 MHz/V at ff_cold and 18.5 MHz/V
+       at tt with the band pin low. It read 342 MHz/V at ss_cold because the
+       bench's second run started from the first run's device states. With
+       a reset before each run the bench gives 16.4 MHz/V there (single
+       runs of `signoff sim`, extracted core).
    * - R14
      - ff_cold, band 0, capcode 0, 1.5 V (4.82 GHz) calibrated to 0.831 V
        at code 0.

@@ -76,7 +76,7 @@ and 125 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low).
 | function_tt | 0.5 to 0.8 V | 0.608 V | tt, band 0 | 0.608 to 0.633 | met |
 | function | 0.5 to 0.8 V | 0.574 V | ss_cold, band 0 | 0.574 to 0.648 | met |
 | startup | at least 0.1 V | 0.181 V | ss_hot, band 1 | 0.181 to 0.538 | met |
-| pushing (stretch) | at most 40 MHz/V | 342 MHz/V | ss_cold | 15.1 to 342 | missed, listed |
+| pushing (stretch) | at most 40 MHz/V | 342 MHz/V | ss_cold | 15.1 to 342 | bench corrected since, see below |
 | phase_noise, model_agreement_low and _high | | | | | model not built |
 | fsm_bench, fsm_reset, flow_routing, flow_setup, flow_hold | | | | | not built |
 
@@ -104,13 +104,11 @@ The project's own rows, from the two design reviews, in the same run:
 The device_stress figure at ff_cold is the detector followers' drain to
 source at power-up, the supply against a hold node still at ground. The
 tank's own devices reach at most 1.86 V there (link, warm-up at code 8).
-The stretch row pushing misses at ss_cold only, at tail code 8, where the
-tank swings 1.1 to 1.2 V. The same bench at ss_cold gives 15.3 MHz/V with
-Magic's own tail_dac netlist instead of the merged one and 11.9 MHz/V with
-the tail_dac schematic (`signoff sim`, one bench at one corner), while the
-DAC currents agree within 0.2%. The high-supply run settles 70 MHz lower,
-which points to a second oscillation state at code 8 rather than to supply
-pushing. It is listed in signoff/pending and not resolved.
+The stretch row pushing read 342 MHz/V at ss_cold in that run because the
+bench's second transient started from the first one's device states. The
+bench now resets before each run and gives 16.4 MHz/V at ss_cold, with the
+same 29.6 and 18.5 MHz/V as before at ff_cold and tt (`signoff sim`, one
+bench at one corner, extracted core).
 
 The drawn cells pass their own configurations (signoff/CELL.toml) in the
 same `.ci/run`: zero DRC errors, an LVS match, and the startup row on the
