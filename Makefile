@@ -25,6 +25,7 @@ symbols:
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/flow.mk
 
 test:
 	$(PYTHON) -m pytest -q tests
