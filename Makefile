@@ -26,6 +26,7 @@ symbols:
 include mk/rtl.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/datasheet.mk
 
 test:
 	$(PYTHON) -m pytest -q tests

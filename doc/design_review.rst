@@ -250,7 +250,8 @@ The corners are slow and cold (ss, 1.62 V, -40 C, res and cap high), fast and
 hot at low supply (ff, 1.62 V, 125 C, res and cap low), and passives against
 transistors (ff with res and cap high, ss with res and cap low, both at
 1.8 V and 27 C). No block stopped working or missed a row there, so no case
-was added as a row.
+was added as a row. The pushing figures were made before the pushing bench
+gained its reset between the two runs.
 
 .. list-table::
    :header-rows: 1

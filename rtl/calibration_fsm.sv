@@ -20,54 +20,62 @@ module calibration_fsm (
     HOLD
   } state_t;
 
+  typedef struct packed {
+    state_t     state;
+    logic [3:0] probe;
+    logic       osc_on;
+    logic [3:0] tailcode;
+    logic       done;
+    logic       shortfall;
+  } registers_t;
+
   localparam logic [3:0] CODE_START = 4'b1000;
   localparam logic [3:0] CODE_MAX = 4'b1111;
 
-  state_t     state;
-  logic [3:0] probe;
+  // loaded by reset and by a low en alike
+  localparam registers_t IDLE_REGISTERS = '{IDLE, 4'b0000, 1'b0, 4'b0000, 1'b0, 1'b0};
+
+  registers_t registers;
+  registers_t registers_next;
   logic [3:0] kept;
 
-  // drop the bit under trial once the amplitude is above target
-  assign kept = above ? (tailcode & ~probe) : tailcode;
+  assign osc_on    = registers.osc_on;
+  assign tailcode  = registers.tailcode;
+  assign done      = registers.done;
+  assign shortfall = registers.shortfall;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state     <= IDLE;
-      probe     <= 4'b0000;
-      osc_on    <= 1'b0;
-      tailcode  <= 4'b0000;
-      done      <= 1'b0;
-      shortfall <= 1'b0;
-    // en is taken without a synchroniser so that osc_on rises on the first
-    // edge, which holds only while en comes from the clk domain
-    end else if (!en) begin
-      state     <= IDLE;
-      probe     <= 4'b0000;
-      osc_on    <= 1'b0;
-      tailcode  <= 4'b0000;
-      done      <= 1'b0;
-      shortfall <= 1'b0;
+  // drop the bit under trial once the amplitude is above target
+  assign kept = above ? (registers.tailcode & ~registers.probe) : registers.tailcode;
+
+  // en is taken without a synchroniser so that osc_on rises on the first
+  // edge, which holds only while en comes from the clk domain
+  // always @(*) rather than always_comb, because Icarus warns on every build
+  // that it cannot narrow always_comb's sensitivity to single struct members
+  always @(*) begin
+    registers_next = registers;
+    if (!en) begin
+      registers_next = IDLE_REGISTERS;
     end else begin
-      case (state)
+      case (registers.state)
         IDLE: begin
-          state    <= WARM1;
-          probe    <= CODE_START;
-          osc_on   <= 1'b1;
-          tailcode <= CODE_START;
+          registers_next.state    = WARM1;
+          registers_next.probe    = CODE_START;
+          registers_next.osc_on   = 1'b1;
+          registers_next.tailcode = CODE_START;
         end
 
         // oscillator start-up at the initial code
-        WARM1: state <= WARM2;
-        WARM2: state <= SEARCH;
+        WARM1: registers_next.state = WARM2;
+        WARM2: registers_next.state = SEARCH;
 
         // successive approximation
         SEARCH: begin
-          probe <= probe >> 1;
-          if (probe == 4'b0001) begin
-            tailcode <= kept;
-            state    <= CONFIRM;
+          registers_next.probe = registers.probe >> 1;
+          if (registers.probe == 4'b0001) begin
+            registers_next.tailcode = kept;
+            registers_next.state    = CONFIRM;
           end else begin
-            tailcode <= kept | (probe >> 1);
+            registers_next.tailcode = kept | (registers.probe >> 1);
           end
         end
 
@@ -75,18 +83,24 @@ module calibration_fsm (
         // answer is one code up, unless code 0 reaches the target by itself
         CONFIRM: begin
           if (!above) begin
-            if (tailcode == CODE_MAX) shortfall <= 1'b1;
-            else tailcode <= tailcode + 4'd1;
+            if (registers.tailcode == CODE_MAX) registers_next.shortfall = 1'b1;
+            else registers_next.tailcode = registers.tailcode + 4'd1;
           end
-          done  <= 1'b1;
-          state <= HOLD;
+          registers_next.done  = 1'b1;
+          registers_next.state = HOLD;
         end
 
-        HOLD: state <= HOLD;
+        HOLD: registers_next.state = HOLD;
 
-        default: state <= IDLE;
+        default: registers_next.state = IDLE;
       endcase
     end
+  end
+
+  // the reset stays asynchronous, while en acts only on a clock edge
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) registers <= IDLE_REGISTERS;
+    else registers <= registers_next;
   end
 
 endmodule
