@@ -299,3 +299,13 @@ Edges bench past its time limit
    a 400 ns whole-circuit run) passed the bench's 10-minute limit. The
    search now stops as soon as a trial is within 0.4% of the target, and
    the bench is allowed 30 minutes.
+
+Reset and disable merged in one condition
+   The reset and the en-low branches of the calibration logic loaded the same
+   idle values, so they were merged into one ``if (!rst_n || !en)`` first.
+   yosys's SystemVerilog reader refused it, because the condition no longer
+   names a signal of the event list, and the reset would no longer have been
+   a plain asynchronous reset. The idle values are now one constant of the
+   register set, which the asynchronous reset and a low en both load. The
+   stock flow's default reader refuses that constant, so the flow reads the
+   logic through its slang front end.

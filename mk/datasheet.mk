@@ -2,6 +2,8 @@ DATASHEET_RUNS := build/datasheet
 DATASHEET_CORNERS := tt ss_hot ff_cold
 SIGNOFF_REPORT ?= build/signoff/jewel_tank/report.json
 RUN_NAME ?= the sign-off run in $(SIGNOFF_REPORT)
+# the plots need matplotlib, which .ci/run installs into the project's venv
+DOC_PYTHON ?= build/venv/bin/python
 
 .PHONY: datasheet datasheet-runs results-table
 
@@ -11,7 +13,7 @@ datasheet: all
 	rm -rf $(DATASHEET_RUNS)
 	mkdir -p $(DATASHEET_RUNS)
 	$(MAKE) -j4 datasheet-runs
-	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUNS) doc
+	$(DOC_PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUNS) doc
 	$(MAKE) layout-png
 
 datasheet-runs: $(DATASHEET_CORNERS:%=$(DATASHEET_RUNS)/coverage_%.log) \
@@ -31,7 +33,7 @@ $(DATASHEET_RUNS)/model_tt.log:
 
 # the datasheet's table of rows, from the report of a whole sign-off run
 results-table:
-	$(PYTHON) scripts/results_table.py $(SIGNOFF_REPORT) "$(RUN_NAME)" doc/generated_results.rst
+	$(DOC_PYTHON) scripts/results_table.py $(SIGNOFF_REPORT) "$(RUN_NAME)" doc/generated_results.rst
 
 # the model's amplitude tables that the logic's testbench reads
 TABLE_RUNS := build/amplitude_tables

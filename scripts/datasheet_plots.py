@@ -112,7 +112,8 @@ def model_plots(runs, output):
 
     figure, axis = plt.subplots(figsize=SIZE)
     for key, values in sorted(curves["amplitude_against_code"].items()):
-        axis.plot(range(len(values)), values, marker=".", label=key)
+        band, ghz = key.split("_")
+        axis.plot(range(len(values)), values, marker=".", label=f"band {band[-1]}, {ghz} GHz")
     target = curves.get("target_v")
     if target is not None:
         axis.axhline(target, color="0.5", linestyle=":", label="trip amplitude")
@@ -128,7 +129,7 @@ def model_plots(runs, output):
     axis.semilogx(noise["offset_hz"], noise["dbc_per_hz"], label="total")
     for name, values in noise.get("terms", {}).items():
         axis.semilogx(noise["offset_hz"], values, linestyle="--", linewidth=0.8, label=name)
-    axis.axhline(-103, color="C3", linestyle=":", label="-103 dBc/Hz at 1 MHz")
+    axis.plot([1e6], [-103], "v", color="C3", label="limit at 1 MHz, -103 dBc/Hz")
     axis.set_xlabel("offset from 5.0 GHz (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
     axis.set_title("phase noise against offset at tt (Leeson estimate from the model)", fontsize=8)
