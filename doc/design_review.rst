@@ -220,8 +220,10 @@ that hold each repair run in every sign-off run.
        ``current_sensitivity_mhz_per_ma`` from a code 8 and a code 9 run at
        its search point. Sign-off run of 2026-12-22 (extracted core):
        0.055 to 0.068 nA/sqrt(Hz) of tail noise, and -19 to -31 MHz per mA of
-       supply current at 5.0 GHz (the phase-noise model, not built yet, combines
-       the two).
+       supply current at 5.0 GHz. The model bench combines the tail's noise
+       with its own sensitivity at the calibrated point: its tail term is
+       -128.9 to -140.9 dBc/Hz at 1 MHz in the sign-off run of commit
+       ad2dd25.
    * - R17
      - The range spanned 3.918 (ff_cold) to 5.137 GHz (ss_hot), no room for
        the wiring of the drawn core.
@@ -239,6 +241,62 @@ that hold each repair run in every sign-off run.
      - coverage rows on the extracted core, sign-off run of 2026-12-22:
        3.879 GHz at ff_cold and 5.169 GHz at ss_hot, 3.0% and 3.4% beyond
        the ends, with 96.9 MHz of least overlap (ss_cold).
+
+Model and calibration logic
+---------------------------
+
+The model and the logic were checked against these cases. Figures are from
+the sign-off run of commit ad2dd25 made by ``.ci/run`` on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Case
+     - Fix or design
+     - Test or run, figure
+   * - R6. Driving only the primary pulls each mode about 1% from the
+       ideal formula, most of the 1.5% agreement limit.
+     - The model solves the phase condition of the lossy coupled windings
+       with the Gm2 term, with C and loss per side from block runs at the
+       same corner.
+     - model_agreement_low and model_agreement_high (mid code against a
+       transistor run in the same bench, every corner): at most 0.90%
+       (ss_cold, low band) and 0.38% (tt, high band). The model reads high
+       in the low band at every corner, because its block runs are driven
+       with pure sines while the tank carries a common-mode ripple.
+   * - R16. Tail and varactor-gate noise are converted into frequency noise,
+       which .noise at the DC point does not see.
+     - Leeson estimate plus two terms: tail noise from .noise of tail_dac
+       times the sensitivity to tail current, and each varactor gate's
+       noise times the tuning sensitivity, both sensitivities from
+       transistor runs.
+     - phase_noise and phase_noise_stretch: -109.2 dBc/Hz at ss_cold, the
+       worst corner, -110.8 to -112.5 elsewhere. At ss_cold the varactor
+       term is -111.1 dBc/Hz, because the 5.0 GHz point lies at a tuning
+       slope of 426 MHz/V. The pairs' own flicker noise has no term in the
+       estimate, as the datasheet says.
+   * - The search must end at the least code that reaches the target, in
+       every band and corner, with shortfall at code 15.
+     - Successive approximation from code 8 with one confirming compare.
+     - fsm_bench (verif/calibration_fsm_tb.sv in Icarus) on the model's
+       eight tables (verif/amplitude_tables.txt, ``make amplitude-tables``)
+       and 26 tables of its own (tests/cases/fsm/tables.txt): done within
+       16 cycles, the least code, shortfall, a new enable after done, en
+       dropped and reset asserted at each cycle of a search. 0 failures.
+   * - Outputs unknown after reset.
+     - Asynchronous reset of every register, the idle values written once.
+     - fsm_reset (verif/calibration_fsm_reset_tb.sv): 0 unknown outputs.
+   * - The logic must close timing at slow and fast corners with a 5%
+       derate at 32 MHz.
+     - Stock OpenROAD flow on sky130_fd_sc_hd (flow/, benches/flow.py).
+     - flow_routing 0 violations, flow_setup 3.20 ns, flow_hold 0.095 ns.
+   * - Planted faults.
+     - tests/faults/fsm_no_confirm.patch (the confirming step left out)
+       and tests/faults/secondary_bank_bits_reversed.patch (the
+       secondary bank's code pins in reverse order at the top level).
+     - Caught by fsm_bench (1504 failures) and by model_agreement_high
+       (3.8 to 5.1% at the four corners).
 
 Crossing runs
 -------------

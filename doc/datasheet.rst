@@ -1,0 +1,268 @@
+jewel-tank datasheet
+====================
+
+jewel-tank is a dual-band transformer-coupled LC VCO for the frequency
+synthesizer of a 2.4 GHz radio on SKY130. It covers 4.0 to 5.0 GHz without a
+gap from -40 to 125 C and from 1.62 to 1.98 V, and a divide-by-2 outside the
+IP gives quadrature over 2.0 to 2.5 GHz. A start-up calibration sets the tail
+current to the least code that reaches the target amplitude.
+
+Description
+-----------
+
+The resonator is a transformer of two equal centre-tapped windings (3 nH
+each, coupling 0.17, Q of 10 at 4.5 GHz). Each winding carries a 4-bit
+cap_mim_m3_1 bank with nfet_01v8 switches and a pair of nfet_01v8
+inversion-mode varactors whose gates are AC-coupled to the winding. With equal
+windings the two modes sit at f = 1/(2π·sqrt(LC(1±k))).
+
+An always-on NMOS cross-coupled pair (Gm1) drives the primary. In the low band
+the secondary is passive and the tank rings in its even mode, and a link of
+two series pfet_01v8 devices on each side between the windings damps the odd
+mode. In the high band a second pair (Gm2) senses the primary and drives the
+secondary in antiphase, so the tank rings in its odd mode, and the link's
+gate is held at vdd. No switch is in series with either coil.
+
+A 4-bit binary tail DAC mirrors iref into two tails, tail1 for Gm1 and tail2
+for Gm2 (on in the high band only), above a base current that starts the
+oscillator at code 0 at every corner. A source-follower peak detector with a
+matched replica, a StrongARM comparator and a SystemVerilog successive
+approximation on the 32 MHz clock close the calibration loop. A CML buffer on
+the primary drives the divider's input.
+
+::
+
+    iref, vbias, vtarget                       clk 32 MHz
+          |                                         |
+    +-----v------+   tailcode, osc_on   +-----------v-----------+
+    | tail_dac   |<---------------------| calibration_fsm (SV)  |<-- en, rst_n
+    +--+------+--+                      +-----------^-----------+
+       |tail1 |tail2 (band)                         | above
+    +--v------v--+  primary  +---------------+  +---+--------+
+    | vco_core   |===========| peak_detector |->| strongarm  |
+    | Gm1   Gm2  |           +---------------+  +------------+
+    +--+------+--+  primary  +---------------+
+       |      |   ===========| output_buffer |--> outp, outn (divider input)
+    primary secondary        +---------------+
+    cap_bank, varactor_pair on each winding; transformer between them
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - vtune
+     - in
+     - varactor control, 0.3 to 1.5 V, frequency rises with vtune
+   * - band
+     - in
+     - 0 selects the low band, 1 the high band
+   * - c0 to c3
+     - in
+     - capacitor code of both windings, code 0 is the least capacitance
+   * - t0 to t3
+     - in
+     - tail code, driven by the calibration logic
+   * - osc_on
+     - in
+     - 1 runs the tails, 0 stops the oscillator
+   * - iref
+     - in
+     - 20 uA reference current into the DAC
+   * - vbias
+     - in
+     - 1.2 V reference for the varactor gates and detector followers
+   * - vtarget
+     - in
+     - trough reference of the detector clamps, 0.75 V; a higher vtarget
+       gives a smaller amplitude
+   * - clk
+     - in
+     - 32 MHz clock of the comparator and the calibration logic
+   * - above
+     - out
+     - 1 when the detected amplitude exceeds the target
+   * - outp, outn
+     - out
+     - buffer outputs into the divider
+
+The calibration logic (rtl/calibration_fsm.sv) has the following ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - clk
+     - in
+     - 32 MHz clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - en
+     - in
+     - starts a calibration when asserted, idles the oscillator when low;
+       it must come from the clk domain
+   * - above
+     - in
+     - comparator decision
+   * - osc_on
+     - out
+     - oscillator enable
+   * - tailcode[3:0]
+     - out
+     - tail current code (t3 to t0)
+   * - done
+     - out
+     - asserted when the search has ended, held until en falls
+   * - shortfall
+     - out
+     - asserted with done when code 15 does not reach the target
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - supply
+     - 1.62 to 1.98 V
+   * - junction temperature
+     - -40 to 125 C
+   * - vtune
+     - 0.3 to 1.5 V
+   * - band, capacitor code and logic levels
+     - vdd and vss
+   * - clock
+     - 32 MHz
+   * - load
+     - the divider's input stage, as in benches/lib/divider_load.spice
+
+Every device of the tank stays within 1.98 V across each pair of its
+terminals at every corner, including warm-up at code 8.
+
+Calibration sequence
+--------------------
+
+While en is low the oscillator is off and tailcode is 0. On the first clock
+edge after en rises the logic sets osc_on and tail code 8, and after two more
+cycles of start-up it searches. Each trial sets a code on a rising edge, the
+comparator fires on the falling edge, and the logic reads the decision on the
+next rising edge. A bit under trial is cleared when the amplitude is above the
+target. After four trials one confirming compare moves the code up by one
+unless the amplitude is already above the target, so the search ends at the
+least code that reaches it. done rises on the eighth rising clock edge after
+en, 234 ns after en in the sign-off runs. If
+code 15 still falls short, the code stays at 15 and shortfall is asserted with
+done. A new calibration needs en to fall and rise again, for example after a
+change of band or capacitor code.
+
+The target is set by vtarget. The detector clamps the trough of each
+AC-coupled follower gate, so it reads the peak-to-peak swing of each side,
+which the tank's common-mode ripple does not move.
+
+Performance
+-----------
+
+The table holds every row of the sign-off configuration (signoff/jewel_tank.toml
+with its locked limits) as judged in the sign-off run of commit ad2dd25,
+made by ``.ci/run`` on 2026-12-22. The
+source column says where each figure comes from. The four drawn cells
+(vco_core, cap_bank, varactor_pair and tail_dac) are simulated as extracted
+from their layouts, and the detector, comparator, output buffer and the kit's
+buffers as schematics. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot
+(1.62 V, -40 and 125 C, resistors and capacitors high) and ff_cold (1.98 V,
+-40 C, resistors and capacitors low). Stretch rows are printed and gate
+nothing.
+
+.. include:: generated_results.rst
+
+winding_ratio_low is the one row that is missed. In the low band the
+secondary is passive, so its amplitude is loss-limited below the primary's.
+It is a row of the project's own design review, not of the specification,
+and the three attempts to meet it are recorded in design_failures.rst.
+
+Phase noise is a Leeson estimate of the model. ngspice has no periodic noise
+analysis, so the noise factor comes from .noise of the core at its DC
+operating point. Two conversion terms are added: the tail current noise from
+.noise of tail_dac times the frequency's sensitivity to tail current, and the
+noise of each varactor gate from .noise times the tuning sensitivity, both
+sensitivities from transistor runs in the same bench. Flicker noise enters
+through these two terms, whose .noise spectra hold it. The pairs' own flicker
+noise is not counted. .noise at the DC point sees it only as low-frequency
+noise of the core, and the estimate has no term that converts it into phase
+noise, so the estimate may read optimistic, most of all close to the carrier.
+
+Curves
+------
+
+The plots are made by ``make datasheet`` from its own runs of ``signoff sim``
+(coverage at tt, ss_hot and ff_cold, function at tt in band 0 and the model
+at tt) on the extracted core, at commit 72d9f69, whose circuits and benches
+are those of the sign-off run in the table. The
+amplitude and phase-noise plots come from the model.
+
+.. figure:: generated_frequency_code.png
+
+   Frequency against capacitor code in both bands at vtune 0.3 and 1.5 V
+   (coverage bench, extracted core).
+
+.. figure:: generated_amplitude_code.png
+
+   Peak differential amplitude against tail code (model, tt). The model is
+   current-limited only, so the top codes overstate the swing.
+
+.. figure:: generated_calibration.png
+
+   Calibration from power-up at tt, band 0, capcode 8, vtune 0.9 V (function
+   bench, extracted core, logic in d_cosim).
+
+.. figure:: generated_spectrum.png
+
+   Spectrum of the last 100 ns after that calibration.
+
+.. figure:: generated_phase_noise.png
+
+   Phase noise against offset from 5.0 GHz at tt (model, Leeson estimate).
+
+Layout
+------
+
+The core is drawn in Magic from one Tcl script a cell (layout/), with the
+kit's device generators. Each pair is interdigitated with dummy fingers, the
+two pairs mirror each other across the core's axis, the banks and varactors
+are mirrored p to n, and the tail DAC is a common-centroid array of one unit
+device in a ring of dummies. The transformer is not drawn. It stays a SPICE
+model outside the core, and the windings land on the core's top-metal ports.
+
+.. figure:: generated_core_layout.png
+
+   The drawn cells from left to right: vco_core, cap_bank, varactor_pair and
+   tail_dac (``make layout-png``).
+
+Each cell has its own sign-off configuration (signoff/CELL.toml): zero DRC
+errors, an LVS match, and the startup row on the extracted cell with the
+rest of the circuit as schematic.
+
+Model
+-----
+
+jewel_tank/model.py computes the frequency against band, capacitor code and
+tuning voltage by solving the phase condition of the lossy coupled windings,
+with the Gm2 term in the high band. The capacitance and loss per side come
+from block runs at the same corner: cap_bank at each code, varactor_pair over
+0.3 to 1.5 V, and the core in each band. The amplitude against tail current
+is the current-limited swing (4/π)·I·Rp with the DAC currents of a tail_dac
+run, and the search follows the calibration logic step by step. The bench
+benches/model.py makes these runs and a transistor run at mid code (capcode
+8, vtune 0.9 V) in each band, and prints the model's error against it.

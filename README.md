@@ -35,9 +35,8 @@ stays outside the drawn core. Each winding carries a 4-bit cap_mim_m3_1 bank
 with nfet_01v8 switches and an nfet_01v8 inversion-mode varactor pair tuned
 from 0.3 to 1.5 V. In the low band a link of two series pfet_01v8 devices
 on each side between the windings damps the odd mode, which alone puts
-voltage across it. In the high band its gate sits at vdd and the midpoint
-charges to a crest less a threshold, which holds the link off at the crests
-above the supply. The tail DAC's base legs run on their own filtered gate
+voltage across it. In the high band its gate is driven to vdd, so a crest
+must rise a threshold above the supply before the link conducts. The tail DAC's base legs run on their own filtered gate
 line, and the low band's extra base leg runs only from capcode 4 up, so the
 base current follows the tank. The detector clamps the trough of each
 coupled follower gate, so it reads the peak-to-peak swing of each side,
@@ -54,68 +53,44 @@ cap_bank, varactor_pair and tail_dac).
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/jewel_tank.toml` of
-2026-12-22 made by `.ci/run` in a fresh clone of commit 80fa8d9. The four
-drawn core cells (vco_core, cap_bank, varactor_pair and tail_dac) were
-simulated as extracted from their layouts, with the tail DAC's parallel
-fingers merged, and the detector, comparator, output buffer and the kit's
+doc/datasheet.rst is the reference manual: ports, operating conditions, the
+calibration sequence, every row with its limit, worst figure, corner and
+source, and the plots made by `make datasheet`. The short table below comes
+from the `signoff run signoff/jewel_tank.toml` of commit ad2dd25, made by
+`.ci/run` in a fresh clone on 2026-12-22. The four drawn core cells
+(vco_core, cap_bank, varactor_pair and tail_dac) were simulated as extracted
+from their layouts, and the detector, comparator, output buffer and the kit's
 buffers as schematics, which the tool reports as "met on the schematic". The
-edges rows ran three fixed-seed mismatch samples at each corner and the trip
-rows thirty. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40
-and 125 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low).
+verdict was SIGNOFF OPEN, with one row missed and listed.
 
-| row | limit | worst | where | range over the runs | status |
-|---|---|---|---|---|---|
-| coverage_low_end | at most 4.0 GHz | 3.879 GHz | ff_cold | 3.522 to 3.879 | met |
-| coverage_high_end | at least 5.0 GHz | 5.169 GHz | ss_hot | 5.169 to 5.611 | met |
-| coverage_no_gap | at least 0 MHz | 96.9 MHz | ss_cold | 96.9 to 116.4 | met |
-| amplitude (4.0 and 5.0 GHz) | 0.5 to 0.8 V | 0.588 V | ss_cold, 4.0 GHz, sample 1 | 0.588 to 0.672 | met |
-| mode_purity | at least 30 dB | 79.3 dB | ff_cold, 5.0 GHz, sample 1 | 79.3 to 84.9 | met |
-| calibration | at most 500 ns | 234.4 ns | ss_cold | 234.3 to 234.4 | met |
-| power | at most 18 mW | 12.34 mW | tt, band 1, capcode 15 | 7.96 to 12.34 | met |
-| function_tt | 0.5 to 0.8 V | 0.608 V | tt, band 0 | 0.608 to 0.633 | met |
-| function | 0.5 to 0.8 V | 0.574 V | ss_cold, band 0 | 0.574 to 0.648 | met |
-| startup | at least 0.1 V | 0.181 V | ss_hot, band 1 | 0.181 to 0.538 | met |
-| pushing (stretch) | at most 40 MHz/V | 342 MHz/V | ss_cold | 15.1 to 342 | bench corrected since, see below |
-| phase_noise, model_agreement_low and _high | | | | | model not built |
-| fsm_bench, fsm_reset, flow_routing, flow_setup, flow_hold | | | | | not built |
-
-The project's own rows, from the two design reviews, in the same run:
-
-| row | limit | worst | where | status |
+| row | limit | worst | where | source |
 |---|---|---|---|---|
-| dac_settling_up, dac_settling_down | at most 2% | 0.68% | ss_hot | met |
-| tail_noise | at most 0.1 nA/sqrt(Hz) | 0.068 | ff_cold | met |
-| detector_error | -15 to 15 mV | -3.5 mV | ss_hot | met |
-| comparator_delay | at most 15.6 ns | 7.72 ns | ss_cold | met |
-| trip_floor (mean less 3 sigma, 30 seeds) | at least 0.5 V | 0.563 V | ss_hot, 5.0 GHz | met |
-| trip_top (mean plus 3 sigma, 30 seeds) | at most 0.8 V | 0.743 V | ff_cold, 5.0 GHz | met |
-| device_stress, device_stress_top | at most 1.98 V | 1.968 V | ff_cold | met |
-| function_top | 0.5 to 0.8 V | 0.581 V | ss_cold, capcode 0, 1.5 V | met |
-| function_top_window | 4.0 to 5.0 GHz | 4.719 GHz | ff_cold | met |
-| startup_base_only | at least 0.1 V | 0.249 V | ss_hot, capcode 3 | met |
-| pushing_band_low | at most 40 MHz/V | 18.5 MHz/V | tt | met |
-| winding_ratio_low | at least 0.9 | 0.653 | ss_hot | missed, listed |
-| winding_ratio_high | at least 0.9 | 0.984 | ss_cold | met |
-| winding_ratio_low_top, winding_ratio_high_top | at most 1.1 | 1.085 | ff_cold | met |
-| low_band_mode | at most 45 deg | 36.6 deg | ss_hot | met |
-| high_band_mode | at most 45 deg | 1.7 deg | ff_cold | met |
+| coverage_low_end, coverage_high_end | 4.0 and 5.0 GHz reached | 3.879 and 5.169 GHz | ff_cold, ss_hot | extracted core |
+| coverage_no_gap | at least 0 MHz | 96.9 MHz | ss_cold | extracted core |
+| amplitude (4.0 and 5.0 GHz) | 0.5 to 0.8 V | 0.588 V | ss_cold, 4.0 GHz | extracted core |
+| mode_purity | at least 30 dB | 79.3 dB | ff_cold, 5.0 GHz | extracted core |
+| calibration | at most 500 ns | 234.4 ns | ss_cold | extracted core, logic in d_cosim |
+| phase_noise (estimate) | at most -103 dBc/Hz | -109.2 dBc/Hz | ss_cold | model |
+| power | at most 18 mW | 12.34 mW | tt, band 1, capcode 15 | extracted core |
+| model_agreement_low, _high | at most 1.5% | 0.90% and 0.38% | ss_cold, tt | model against extracted core |
+| function_tt, function | 0.5 to 0.8 V | 0.608 and 0.574 V | tt, ss_cold | extracted core |
+| startup | at least 0.1 V | 0.181 V | ss_hot, band 1 | extracted core |
+| fsm_bench, fsm_reset | 0 | 0 and 0 | | RTL in Icarus |
+| flow_routing, flow_setup, flow_hold | 0, at least 0 ns | 0, 3.20 ns, 0.095 ns | slow and fast | OpenROAD flow |
+| phase_noise_stretch, pushing (stretch) | -108 dBc/Hz, 40 MHz/V | -109.2 dBc/Hz, 29.6 MHz/V | ss_cold, ff_cold | model, extracted core |
 
-The device_stress figure at ff_cold is the detector followers' drain to
-source at power-up, the supply against a hold node still at ground. The
-tank's own devices reach at most 1.86 V there (link, warm-up at code 8).
-The stretch row pushing read 342 MHz/V at ss_cold in that run because the
-bench's second transient started from the first one's device states. The
-bench now resets before each run and gives 16.4 MHz/V at ss_cold, with the
-same 29.6 and 18.5 MHz/V as before at ff_cold and tt (`signoff sim`, one
-bench at one corner, extracted core).
+The project's own rows from the two design reviews are all met except
+winding_ratio_low (0.653 at ss_hot against 0.9), which is listed in
+signoff/pending with its three recorded attempts. The four planted faults
+are caught: the logic without its confirming step by fsm_bench, the
+secondary bank's code pins reversed at the top level by model_agreement_high,
+a via left out of gm2's tail in vco_core by lvs, and tail_dac's base legs at
+half their units by the startup row.
 
 The drawn cells pass their own configurations (signoff/CELL.toml) in the
 same `.ci/run`: zero DRC errors, an LVS match, and the startup row on the
 extracted cell with the rest as schematic. The wiring column is the
-extracted parasitic capacitance that the tool reports, and the two planted
-faults (a via left out of gm2's tail in vco_core, both tail base legs at 32
-of 66 units in tail_dac) were caught by lvs and by the startup row.
+extracted parasitic capacitance that the tool reports.
 
 | cell | area | wiring | startup, worst | verdict |
 |---|---|---|---|---|
@@ -130,10 +105,12 @@ One whole-circuit run on the extracted core (400 ns, the calibration logic
 in d_cosim, 8 ps maximum step) takes 210 CPU seconds, against the plan's
 budget of 2 CPU minutes and 173 s on the schematic. That is the ngspice user
 time of the function deck at tt, band 1, capcode 8, run alone from a
-`signoff sim` folder of the same commit. The whole `.ci/run` took 4294 s (72 minutes) on
-8 cores, of which the spec check of jewel_tank took 3522 s, against an aim
-of 30 minutes. The edges rows (24 whole-circuit runs with their searches)
-and the trip rows (180 samples of about 27 CPU seconds) take most of it.
+`signoff sim` folder of the same commit. The whole `.ci/run` of commit ad2dd25 took about
+65 minutes on 8 cores (07:19 to 08:24 by the clock), of which the spec check
+of jewel_tank took 3185 s, against an aim of 30 minutes. The edges rows (24
+whole-circuit runs with their searches) and the trip rows (180 samples of
+about 27 CPU seconds) take most of it. The model bench takes about 2.6 CPU
+minutes a corner and the flow about 80 s.
 
 ## Ports
 
@@ -170,16 +147,23 @@ make sim BENCH=edges CORNER=tt SIM_ARGS='--samples 0 --at fghz=4.0,5.0'
 make layout   # the drawn cells, build/layout/CELL.gds and .mag
 make crossings    # each block's shortest bench at the crossings of the ranges, outside CI
 make layout-png   # doc/generated_core_layout.png from the drawn cells
+make flow         # the calibration logic through the stock OpenROAD flow, build/flow
+make amplitude-tables   # model runs at four corners, then verif/amplitude_tables.txt
+make datasheet    # the datasheet's runs under build/datasheet, then doc/generated_*.png
+make results-table SIGNOFF_REPORT=build/signoff/jewel_tank/report.json   # doc/generated_results.rst
 ```
 
 `make demo` prints frequency (`f_ghz`), amplitude (`amp_v`), done time
 (`done_ns`) and supply power (`power_mw`) for both bands at capcode 8. `make
 check` is the project's test command, and `.ci/run` calls it after it installs
-a Python environment with numpy and pytest.
+a Python environment (build/venv) with numpy, pytest and matplotlib. The
+plots and the results table use that environment. verif/amplitude_tables.txt
+and the doc/generated_* files are generated, and each says by what.
 
 Sign-off needs the `signoff` command, a tool of this project's environment
-alongside xschem, ngspice 45 with XSPICE, Icarus Verilog 13, Magic and the
-sky130A PDK under PDK_ROOT. Its last line is the verdict, and only `SIGNOFF PASS`
+alongside xschem, ngspice 45 with XSPICE, Icarus Verilog 13, Magic, Yosys,
+OpenROAD with the stock flow under FLOW_HOME, KLayout and the sky130A PDK
+under PDK_ROOT. Its last line is the verdict, and only `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that every failing item is on the
 pending list in signoff/pending, which CI prints, with its reason and best
 figure.
