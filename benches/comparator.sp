@@ -35,6 +35,7 @@ xload above vss vss vdd vdd above_load sky130_fd_sc_hd__buf_2
 
 .control
 run
+rusage time
 let half = 0.5 * v(vdd)[0]
 
 * a failed measure keeps the old value, so each one starts from a marker

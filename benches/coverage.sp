@@ -1,6 +1,6 @@
 coverage: oscillation frequency over band, capacitor code and tuning voltage at tail code 8
 .param vdd=1.8 band=0 capcode=8 vtune=0.9 kick_ns=1
-.option num_threads=1
+.option num_threads=1 klu
 .include $ROOT/spice/jewel_tank.spice
 .include $ROOT/spice/transformer.spice
 .include $ROOT/benches/lib/divider_load.spice
@@ -19,6 +19,7 @@ foreach band 0 1
       alterparam vtune=$tune
       reset
       tran 3p 10n 0 3p
+      rusage time
       wrdata coverage_{$band}_{$code}_{$tune}.txt v(xdut.p1)-v(xdut.n1) v(xdut.p2)-v(xdut.n2)
       destroy all
     end

@@ -53,6 +53,7 @@ xload above vss vss vdd vdd above_load sky130_fd_sc_hd__buf_2
 
 .control
 run
+rusage time
 
 * a failed measure keeps the old value, so each one starts from a marker
 let missing = -1e9

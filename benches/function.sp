@@ -1,6 +1,6 @@
 function: whole circuit calibrated by the logic from power-up
-.param vdd=1.8 band=0 capcode=8 vtune=0.9 kick_ns=38
-.option num_threads=1
+.param vdd=1.8 band=0 capcode=8 vtune=0.9 kick_ns=21
+.option num_threads=1 klu
 .include $ROOT/spice/jewel_tank.spice
 .include $ROOT/spice/transformer.spice
 .include $ROOT/benches/lib/divider_load.spice
@@ -8,8 +8,7 @@ function: whole circuit calibrated by the logic from power-up
 .include $ROOT/benches/lib/calibration.spice
 
 .control
-save v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.tail1) v(xdut.tail2)
-+ v(en) v(done) v(shortfall) v(t0) v(t1) v(t2) v(t3) i(vsupply) v(vdd) v(band)
+save v(en) v(done) v(shortfall) v(t0) v(t1) v(t2) v(t3) i(vsupply)
 * terminals of the devices on the tank, for the stress figure
 save v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.tail1) v(xdut.tail2) v(vdd) v(band) v(vtune)
 + v(xdut.vbn) v(xdut.det) v(outp) v(outn) v(c0) v(c1) v(c2) v(c3) v(xdut.xcore.glink) v(xdut.xcore.mp)
@@ -21,7 +20,9 @@ save v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.tail1) v(xdut.tail2) v(v
 + v(xdut.xbank2.g1) v(xdut.xbank2.g2) v(xdut.xbank2.g3) v(xdut.xvaractor1.gp) v(xdut.xvaractor1.gn)
 + v(xdut.xvaractor2.gp) v(xdut.xvaractor2.gn) v(xdut.xbuffer.src) v(xdut.xdetector.gate_p)
 + v(xdut.xdetector.gate_n) v(xdut.xdetector.clamp) v(xdut.xdetector.pull_p1) v(xdut.xdetector.pull_n1)
-tran 4p 400n 0 8p
+* done comes about 234 ns after enable at 4 ns, and the figures read the last 100 ns
+tran 4p 350n 0 8p
+rusage time
 set wr_singlescale
 wrdata function.txt v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.tail1) v(xdut.tail2) v(en) v(done) v(shortfall) v(t0) v(t1) v(t2) v(t3) i(vsupply) v(vdd) v(band)
 wrdata function_nodes.txt v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.tail1) v(xdut.tail2) v(vdd) v(band) v(vtune)

@@ -1,6 +1,6 @@
 pushing: frequency change with the supply near 5.0 GHz, tail code 8
 .param vdd=1.8 band=1 capcode=5 vtune=0.9 kick_ns=1
-.option num_threads=1
+.option num_threads=1 klu
 .include $ROOT/spice/jewel_tank.spice
 .include $ROOT/spice/transformer.spice
 .include $ROOT/benches/lib/divider_load.spice
@@ -22,12 +22,14 @@ reset
 alter vsupply = $&supply_low
 alter vbench = $&supply_low
 tran 3p 10n 0 3p
+rusage time
 wrdata pushing_low.txt v(xdut.p1)-v(xdut.n1)
 
 reset
 alter vsupply = $supply_high_value
 alter vbench = $supply_high_value
 tran 3p 10n 0 3p
+rusage time
 wrdata pushing_high.txt v(xdut.p1)-v(xdut.n1)
 .endc
 .end

@@ -1,6 +1,6 @@
 startup: base current alone, weakest tank, 100 ns after the kick
 .param vdd=1.8 band=0 capcode=15 vtune=0.3 kick_ns=2
-.option num_threads=1
+.option num_threads=1 klu
 * every leaf cell, so a configuration that lists only some of them still has the rest
 .include $ROOT/build/netlist/vco_core.spice
 .include $ROOT/build/netlist/cap_bank.spice
@@ -24,6 +24,7 @@ vt3 t3_drive 0 0
 .control
 save v(xdut.p1) v(xdut.n1)
 tran 4p 102n 0 8p
+rusage time
 set wr_singlescale
 wrdata startup.txt v(xdut.p1)-v(xdut.n1)
 .endc

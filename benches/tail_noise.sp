@@ -46,6 +46,7 @@ let tail2_high = missing
 let found = 1
 
 noise v(sense1) iref dec 10 100k 10meg
+rusage time
 setplot previous
 set spectrum = $curplot
 setplot const
@@ -58,6 +59,7 @@ end
 alterparam band=1
 reset
 noise v(sense1) iref dec 10 100k 10meg
+rusage time
 setplot previous
 set spectrum = $curplot
 setplot const
@@ -68,6 +70,7 @@ if abs(point - 1e6) gt 1
 end
 
 noise v(sense2) iref dec 10 100k 10meg
+rusage time
 setplot previous
 set spectrum = $curplot
 setplot const

@@ -20,13 +20,15 @@ LAYOUT_PNG := doc/generated_core_layout.png
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_DIR) $(LAYOUT_PNG) $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-# the tail DAC's fingers merged, so that whole-circuit runs stay within their time
+# the drawn cells with their parallel fingers merged, one device a leg and
+# terminal set, so that whole-circuit runs stay within their time
 EXTRACTED_DIR := build/extracted
+MERGED_CELLS := vco_core cap_bank varactor_pair tail_dac
 
 .PHONY: extracted
 
-extracted: $(EXTRACTED_DIR)/tail_dac_merged.spice
+extracted: $(MERGED_CELLS:%=$(EXTRACTED_DIR)/%_merged.spice)
 
-$(EXTRACTED_DIR)/tail_dac_merged.spice: $(LAYOUT_DIR)/tail_dac.gds $(NETLIST_DIR)/tail_dac.spice scripts/merge_fingers.py
-	signoff extract signoff/tail_dac.toml tail_dac
-	$(PYTHON) scripts/merge_fingers.py $(EXTRACTED_DIR)/tail_dac.spice $@
+$(EXTRACTED_DIR)/%_merged.spice: $(LAYOUT_DIR)/%.gds $(NETLIST_DIR)/%.spice scripts/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_fingers.py $(EXTRACTED_DIR)/$*.spice $@

@@ -1,10 +1,12 @@
 * calibration logic in d_cosim, with the bench's reset and enable
 * drives osc_on_drive and t0_drive to t3_drive into the harness's kit buffers
 
-* reset and enable, enable changed half a clock ahead of a rising edge
-vreset_source reset_ref 0 pwl(0 0 10n 0 10.1n {vdd})
+* reset and enable soon after power-up, enable changed half a clock ahead of
+* the first rising edge, which the clock's start sets
+.param clock_ns=19.25
+vreset_source reset_ref 0 pwl(0 0 2n 0 2.1n {vdd})
 rreset_source reset_ref rst_n 1k
-venable_source enable_ref 0 pwl(0 0 21n 0 21.1n {vdd})
+venable_source enable_ref 0 pwl(0 0 4n 0 4.1n {vdd})
 renable_source enable_ref en 1k
 
 * one threshold, because the bridge reads unknown between in_low and in_high

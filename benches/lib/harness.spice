@@ -34,7 +34,8 @@ rc3_high vdd_bench c3 {1k + (1 - floor(capcode / 8)) * 1t}
 rc3_low c3 0 {1k + floor(capcode / 8) * 1t}
 
 * 32 MHz bench clock
-vclock_source clock_ref 0 pulse(0 {vdd} 5n 100p 100p 15.525n 31.25n)
+.param clock_ns=5
+vclock_source clock_ref 0 pulse(0 {vdd} {clock_ns*1n} 100p 100p 15.525n 31.25n)
 rclock_source clock_ref clock 50
 xclock_buffer clock 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__buf_2
 
