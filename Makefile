@@ -8,7 +8,7 @@ PYTHON ?= python3
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist symbols test sim signoff demo check pending clean crossings
+.PHONY: all netlist symbols test sim signoff demo check pending clean crossings cpu-table
 
 all: netlist rtl layout extracted
 
@@ -43,8 +43,24 @@ demo: all
 pending:
 	@cat signoff/pending
 
+# every configuration starts at once, because each drawn cell's run mostly
+# waits on its startup bench; the logs stay apart and each verdict is printed
 check: all test
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/check
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/check/$$name.log 2>&1 & echo "$$! $$name"; \
+	done > build/check/jobs; \
+	failed=0; \
+	while read pid name; do \
+	  wait $$pid || failed=1; \
+	  echo "== signoff run signoff/$$name.toml"; cat build/check/$$name.log; \
+	done < build/check/jobs; \
+	exit $$failed
+
+# ngspice CPU of each bench in the last sign-off runs
+cpu-table:
+	@$(PYTHON) scripts/cpu_table.py build/signoff
 
 clean:
 	rm -rf build

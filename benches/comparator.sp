@@ -35,7 +35,6 @@ xload above vss vss vdd vdd above_load sky130_fd_sc_hd__buf_2
 
 .control
 run
-rusage time
 let half = 0.5 * v(vdd)[0]
 
 * a failed measure keeps the old value, so each one starts from a marker
@@ -63,6 +62,7 @@ if (flip > 100n) & (delay_rise > 0) & (delay_fall > 0)
 else
   echo "error: above never flipped or a delay was not found"
 end
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 
 .end

@@ -45,7 +45,6 @@ xgm2b core2 core2 tail2 0 sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.
 
 .control
 tran 50p 700n
-rusage time
 
 let tail1_current = -i(vcore1)
 let tail2_current = -i(vcore2)
@@ -109,6 +108,7 @@ if found = 1
   echo "tail1_low_code0_ma = $&low_tail1"
   echo "off_ua = $&off"
 end
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 
 .end

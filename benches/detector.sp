@@ -53,7 +53,6 @@ xload above vss vss vdd vdd above_load sky130_fd_sc_hd__buf_2
 
 .control
 run
-rusage time
 
 * a failed measure keeps the old value, so each one starts from a marker
 let missing = -1e9
@@ -114,6 +113,7 @@ if found = 1
   echo "load_ff = $&load_ff"
   echo "current_ua = $&current_ua"
 end
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 
 .end

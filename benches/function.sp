@@ -9,6 +9,9 @@ function: whole circuit calibrated by the logic from power-up
 
 .control
 save v(en) v(done) v(shortfall) v(t0) v(t1) v(t2) v(t3) i(vsupply)
+* every source into the ip, for its power
+save v(vdd_pins) i(vpins) v(vtarget_ref) i(vtarget_source) v(vbias_ref) i(vbias_source)
++ v(vtune_ref) i(vtune_source)
 * terminals of the devices on the tank, for the stress figure
 save v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.tail1) v(xdut.tail2) v(vdd) v(band) v(vtune)
 + v(xdut.vbn) v(xdut.det) v(outp) v(outn) v(c0) v(c1) v(c2) v(c3) v(xdut.xcore.glink) v(xdut.xcore.mp)
@@ -22,9 +25,11 @@ save v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.tail1) v(xdut.tail2) v(v
 + v(xdut.xdetector.gate_n) v(xdut.xdetector.clamp) v(xdut.xdetector.pull_p1) v(xdut.xdetector.pull_n1)
 * done comes about 234 ns after enable at 4 ns, and the figures read the last 100 ns
 tran 4p 350n 0 8p
-rusage time
+let supply_power = -v(vdd) * i(vsupply)
+let source_power = supply_power - v(vdd_pins) * i(vpins) - v(vtarget_ref) * i(vtarget_source)
++ - v(vbias_ref) * i(vbias_source) - v(vtune_ref) * i(vtune_source)
 set wr_singlescale
-wrdata function.txt v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.tail1) v(xdut.tail2) v(en) v(done) v(shortfall) v(t0) v(t1) v(t2) v(t3) i(vsupply) v(vdd) v(band)
+wrdata function.txt v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.tail1) v(xdut.tail2) v(en) v(done) v(shortfall) v(t0) v(t1) v(t2) v(t3) supply_power source_power v(vdd) v(band)
 wrdata function_nodes.txt v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.tail1) v(xdut.tail2) v(vdd) v(band) v(vtune)
 + v(xdut.vbn) v(xdut.det) v(outp) v(outn) v(c0) v(c1) v(c2) v(c3) v(xdut.xcore.glink) v(xdut.xcore.mp)
 + v(xdut.xcore.mn) v(xdut.xcore.bandb) v(xdut.xcore.vlo) v(xdut.xcore.vhi) v(xdut.xbank1.a0)
@@ -35,5 +40,6 @@ wrdata function_nodes.txt v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.tai
 + v(xdut.xbank2.g1) v(xdut.xbank2.g2) v(xdut.xbank2.g3) v(xdut.xvaractor1.gp) v(xdut.xvaractor1.gn)
 + v(xdut.xvaractor2.gp) v(xdut.xvaractor2.gn) v(xdut.xbuffer.src) v(xdut.xdetector.gate_p)
 + v(xdut.xdetector.gate_n) v(xdut.xdetector.clamp) v(xdut.xdetector.pull_p1) v(xdut.xdetector.pull_n1)
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -63,6 +63,7 @@ ac lin {points} {start} {stop}
 {admittances}
 set wr_singlescale
 wrdata bank.txt {vectors}
+shell sh {root}/scripts/ngspice_cpu.sh
 .endc
 .end
 """
@@ -94,6 +95,7 @@ foreach tune {tunes}
     destroy all
   end
 end
+shell sh {root}/scripts/ngspice_cpu.sh
 .endc
 .end
 """
@@ -129,6 +131,7 @@ xdivider outp outn vdd_bench 0 divider_load
 
 CORE_DECK = HEAD + CORE_CIRCUIT + """\
 .param amplitude=0.62 ratio=1 shift={shift} fdrive={frequency}
+.option klu
 vp1 p1 0 dc {{vdd}} sin({{vdd}} {{amplitude / 2}} {{fdrive}})
 vn1 n1 0 dc {{vdd}} sin({{vdd}} {{-amplitude / 2}} {{fdrive}})
 vp2 p2 0 dc {{vdd}} sin({{vdd}} {{ratio * amplitude / 2}} {{fdrive}} 0 0 {{shift}})
@@ -136,6 +139,7 @@ vn2 n2 0 dc {{vdd}} sin({{vdd}} {{-ratio * amplitude / 2}} {{fdrive}} 0 0 {{shif
 .control
 set wr_singlescale
 {runs}
+shell sh {root}/scripts/ngspice_cpu.sh
 .endc
 .end
 """
@@ -165,6 +169,7 @@ noise v(mode) vp1 lin 2 {frequency:.6e} {frequency_end:.6e}
 setplot previous
 set wr_singlescale
 wrdata core_noise.txt onoise_spectrum
+shell sh {root}/scripts/ngspice_cpu.sh
 .endc
 .end
 """
@@ -197,6 +202,7 @@ noise v(second) iiref {offsets}
 setplot previous
 set wr_singlescale
 wrdata tail_noise.txt onoise_spectrum
+shell sh {root}/scripts/ngspice_cpu.sh
 .endc
 .end
 """
@@ -216,6 +222,7 @@ noise v(shift) vbias_source {offsets}
 setplot previous
 set wr_singlescale
 wrdata varactor_noise.txt onoise_spectrum
+shell sh {root}/scripts/ngspice_cpu.sh
 .endc
 .end
 """
@@ -249,6 +256,7 @@ foreach setting 0 1 2
     destroy all
   end
 end
+shell sh {root}/scripts/ngspice_cpu.sh
 .endc
 .end
 """
@@ -266,11 +274,13 @@ model transistor run: band {band}, capacitor code {capcode}, tuning {tune:.4f} V
 .include {root}/benches/lib/static_drive.spice
 * after static_drive, whose own default would win otherwise
 .param tailcode={tailcode}
+.option klu
 .control
 save v(xdut.p1) v(xdut.n1)
 tran 3p 10n 0 3p
 set wr_singlescale
 wrdata {wave}.txt v(xdut.p1)-v(xdut.n1)
+shell sh {root}/scripts/ngspice_cpu.sh
 .endc
 .end
 """

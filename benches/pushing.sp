@@ -20,16 +20,17 @@ set supply_high_value = $&supply_high
 * first run's device states and kicks the varactor gates off their bias
 reset
 alter vsupply = $&supply_low
+alter vpins = $&supply_low
 alter vbench = $&supply_low
 tran 3p 10n 0 3p
-rusage time
 wrdata pushing_low.txt v(xdut.p1)-v(xdut.n1)
 
 reset
 alter vsupply = $supply_high_value
+alter vpins = $supply_high_value
 alter vbench = $supply_high_value
 tran 3p 10n 0 3p
-rusage time
 wrdata pushing_high.txt v(xdut.p1)-v(xdut.n1)
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

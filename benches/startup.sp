@@ -24,8 +24,8 @@ vt3 t3_drive 0 0
 .control
 save v(xdut.p1) v(xdut.n1)
 tran 4p 102n 0 8p
-rusage time
 set wr_singlescale
 wrdata startup.txt v(xdut.p1)-v(xdut.n1)
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

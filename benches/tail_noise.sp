@@ -46,7 +46,6 @@ let tail2_high = missing
 let found = 1
 
 noise v(sense1) iref dec 10 100k 10meg
-rusage time
 setplot previous
 set spectrum = $curplot
 setplot const
@@ -59,7 +58,6 @@ end
 alterparam band=1
 reset
 noise v(sense1) iref dec 10 100k 10meg
-rusage time
 setplot previous
 set spectrum = $curplot
 setplot const
@@ -70,7 +68,6 @@ if abs(point - 1e6) gt 1
 end
 
 noise v(sense2) iref dec 10 100k 10meg
-rusage time
 setplot previous
 set spectrum = $curplot
 setplot const
@@ -102,6 +99,7 @@ if found = 1
 else
   echo "error: a noise point at 1 MHz is missing"
 end
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 
 .end

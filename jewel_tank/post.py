@@ -23,7 +23,7 @@ WINDOW_S = 100e-9
 CORE_NODES = ("p1", "n1", "p2", "n2", "tail1", "tail2")
 
 FUNCTION_VECTORS = CORE_NODES + (
-    "en", "done", "shortfall", "t0", "t1", "t2", "t3", "isupply", "vdd", "band")
+    "en", "done", "shortfall", "t0", "t1", "t2", "t3", "supply_power", "source_power", "vdd", "band")
 COVERAGE_BANDS = (0, 1)
 COVERAGE_CODES = range(16)
 COVERAGE_TUNES = ("0.3", "1.5")
@@ -69,7 +69,9 @@ def calibrated(data):
     tank = data["p1"] - data["n1"]
     frequency = measure.frequency_hz(time, tank, start, stop)
     keep = (time >= start) & (time <= stop)
-    power = -np.trapezoid(data["isupply"][keep] * data["vdd"][keep], time[keep]) / (stop - start)
+    window = time[keep][-1] - time[keep][0]
+    power, supply_power = (float(np.trapezoid(data[name][keep], time[keep])) / window
+                           for name in ("source_power", "supply_power"))
     code = sum(2 ** bit for bit in range(4) if data[f"t{bit}"][-1] > supply / 2)
     return {
         "amp_v": measure.peak_differential_v(time, tank, start, stop),
@@ -78,6 +80,7 @@ def calibrated(data):
                                np.median(data["band"]) > supply / 2),
         "done_ns": (done - enable) * 1e9,
         "power_mw": power * 1e3,
+        "supply_power_mw": supply_power * 1e3,
         "tailcode": code,
         "shortfall": int(data["shortfall"][-1] > supply / 2),
     }

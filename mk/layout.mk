@@ -30,5 +30,5 @@ MERGED_CELLS := vco_core cap_bank varactor_pair tail_dac
 extracted: $(MERGED_CELLS:%=$(EXTRACTED_DIR)/%_merged.spice)
 
 $(EXTRACTED_DIR)/%_merged.spice: $(LAYOUT_DIR)/%.gds $(NETLIST_DIR)/%.spice scripts/merge_fingers.py
-	signoff extract signoff/$*.toml $*
+	signoff extract layout/extraction.toml $*
 	$(PYTHON) scripts/merge_fingers.py $(EXTRACTED_DIR)/$*.spice $@

@@ -5,12 +5,13 @@
 * 0.75 V trips the loop near 0.6 V peak differential on the tank's own waveform (trip bench)
 .param vtarget=0.75
 
-* supplies, the ip apart from the divider load
+* supplies: the ip, its pins and references, and the bench's clock and divider load
 vsupply vdd 0 {vdd}
+vpins vdd_pins 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
 * references
-iiref vdd_bench iref 20u
+iiref vdd_pins iref 20u
 vbias_source vbias_ref 0 1.2
 rbias_source vbias_ref vbias 200
 vtarget_source vtarget_ref 0 {vtarget}
@@ -18,19 +19,19 @@ rtarget_source vtarget_ref vtarget 200
 vtune_source vtune_ref 0 {vtune}
 rtune_source vtune_ref vtune 1k
 
-* band and capacitor code pins, each through 1k to the bench's logic supply or to ground
+* band and capacitor code pins, each through 1k to the pin supply or to ground
 * band_drop lowers the band pin's high level below the supply
 .param band_drop=0
-vband_level vdd_bench band_level {band_drop}
+vband_level vdd_pins band_level {band_drop}
 rband_high band_level band {1k + (1 - band) * 1t}
 rband_low band 0 {1k + band * 1t}
-rc0_high vdd_bench c0 {1k + (1 - (capcode - 2 * floor(capcode / 2))) * 1t}
+rc0_high vdd_pins c0 {1k + (1 - (capcode - 2 * floor(capcode / 2))) * 1t}
 rc0_low c0 0 {1k + (capcode - 2 * floor(capcode / 2)) * 1t}
-rc1_high vdd_bench c1 {1k + (1 - (floor(capcode / 2) - 2 * floor(capcode / 4))) * 1t}
+rc1_high vdd_pins c1 {1k + (1 - (floor(capcode / 2) - 2 * floor(capcode / 4))) * 1t}
 rc1_low c1 0 {1k + (floor(capcode / 2) - 2 * floor(capcode / 4)) * 1t}
-rc2_high vdd_bench c2 {1k + (1 - (floor(capcode / 4) - 2 * floor(capcode / 8))) * 1t}
+rc2_high vdd_pins c2 {1k + (1 - (floor(capcode / 4) - 2 * floor(capcode / 8))) * 1t}
 rc2_low c2 0 {1k + (floor(capcode / 4) - 2 * floor(capcode / 8)) * 1t}
-rc3_high vdd_bench c3 {1k + (1 - floor(capcode / 8)) * 1t}
+rc3_high vdd_pins c3 {1k + (1 - floor(capcode / 8)) * 1t}
 rc3_low c3 0 {1k + floor(capcode / 8) * 1t}
 
 * 32 MHz bench clock
