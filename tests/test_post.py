@@ -96,3 +96,44 @@ def test_missing_waveform_fails(tmp_path, capsys):
 
 def test_unknown_bench_fails(capsys):
     assert post.main(["nobench"]) == 2
+
+
+# calibrated figures
+
+def calibrated_run(supply_w=10e-3, pins_w=0.4e-3, code=5):
+    time = np.arange(0, 350e-9, 4e-12)
+    supply = 1.8
+    data = {"time": time, "vdd": np.full_like(time, supply), "band": np.full_like(time, supply)}
+    data["en"] = np.where(time > 4e-9, supply, 0.0)
+    data["done"] = np.where(time > 238e-9, supply, 0.0)
+    data["shortfall"] = np.zeros_like(time)
+    for bit in range(4):
+        data[f"t{bit}"] = np.full_like(time, supply if code >> bit & 1 else 0.0)
+    data["p1"] = supply + sine(time, 0.3, 4.8e9)
+    data["n1"] = supply - sine(time, 0.3, 4.8e9)
+    # power steps up after done, so only the window's share counts
+    step = np.where(time > 238e-9, 1.0, 0.5)
+    data["supply_power"] = supply_w * step
+    data["source_power"] = (supply_w + pins_w) * step
+    return data
+
+
+def test_power_counts_every_source_in_the_window():
+    figures = post.calibrated(calibrated_run(supply_w=10e-3, pins_w=0.4e-3))
+    assert figures["power_mw"] == pytest.approx(10.4, rel=1e-3)
+    assert figures["supply_power_mw"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_calibrated_amplitude_code_and_done():
+    figures = post.calibrated(calibrated_run(code=5))
+    assert figures["amp_v"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["f_ghz"] == pytest.approx(4.8, rel=1e-4)
+    assert figures["tailcode"] == 5
+    assert figures["done_ns"] == pytest.approx(234.0, abs=0.01)
+
+
+def test_done_too_late_for_the_window_fails():
+    data = calibrated_run()
+    data["done"] = np.where(data["time"] > 260e-9, 1.8, 0.0)
+    with pytest.raises(WaveformError):
+        post.calibrated(data)
