@@ -68,7 +68,7 @@ wrdata bank.txt {vectors}
 """
 
 BANK_LINES = """\
-xbank{code} p{code} n{code} {pins} 0 cap_bank
+xbank{code} p{code} n{code} {pins} vdd 0 cap_bank
 vp{code} p{code} 0 dc {{vdd}} ac 0.5
 vn{code} n{code} 0 dc {{vdd}} ac 0.5 180
 """

@@ -10,6 +10,8 @@ import numpy as np
 
 from jewel_tank.measure import WaveformError
 
+# kit logic cells are skipped, because the only ones inside a judged cell are
+# the banks' gate buffers, which sit between vdd and vss and off the tank
 THIN_OXIDE = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
 
 # instances of the top that sit on the tank or are driven by it, and the

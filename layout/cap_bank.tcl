@@ -24,6 +24,32 @@ set bus_width 2.0
 set bus_gap 1.0
 set vss_height 0.8
 set tap_gap 0.3
+set row_gap 0.8
+set row_height 2.72
+set vdd_height 0.8
+
+# kit cells of the gate buffers, and where buf_4 has its pins
+set stdcells $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+set buffer_in_x 0.235
+set buffer_in_y 1.19
+set buffer_out_x 1.615
+set buffer_out_y 0.85
+
+proc cell_width {type} {
+    global stdcells
+    set handle [open $stdcells/sky130_fd_sc_hd__$type.mag]
+    set text [read $handle]
+    close $handle
+    return [expr {[lindex [regexp -inline {FIXED_BBOX \S+ \S+ (\S+)} $text] 1] / 200.0}]
+}
+
+# li pin of a kit cell up to metal2
+proc pin_contact {x y} {
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
 
 file mkdir $dir
 cd $dir
@@ -209,6 +235,7 @@ lassign [lindex $series_heads 0] -> cy1 -> cy2
 set c_y [expr {$series_y + ($cy1 + $cy2) / 2.0}]
 set band_bottom [expr {min($series_y + $sy1, $pulldown_y + $py1)}]
 
+addpath $stdcells
 cellname create $cell
 load $cell
 
@@ -237,8 +264,7 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     set free_x [expr {$pulldown_x - $sign * ([lindex $pulldown_free 0] + [lindex $pulldown_free 2]) / 2.0}]
     rect metal1 [expr {min($series_x, $free_x) - 0.125}] [expr {$g_y - 0.15}] [expr {max($series_x, $free_x) + 0.125}] [expr {$g_y + 0.15}]
     rect metal3 [expr {$series_x - 0.21}] [expr {$series_y + $sy1}] [expr {$series_x + 0.21}] $c_y
-    rect metal3 [expr {$series_x - 0.21}] [expr {$series_y + $sy1}] [expr {$series_x + 0.21}] [expr {$series_y + $sy1 + 0.4}]
-    label c$bit center metal3
+    dict set drive_x $bit $series_x
 
     foreach side {a b} sign {1 -1} {
         lassign [dict get $switches $bit $side] sx1 sy1 sx2 sy2
@@ -332,6 +358,59 @@ set strip_x2 [expr {$fixed_x + [lindex $fixed_strip 2] + 0.08}]
 rect metal4 $strip_x1 $bus_y1 $strip_x2 [expr {$fixed_y + [lindex $fixed_strip 1] + 0.5}]
 rect metal4 $strip_x1 $bus_y1 [expr {-$left_edge}] $bus_y2
 
+# gate buffers: one kit row under the band, flipped so that its vss rail faces the rings
+set row_top [grid [expr {$band_bottom - $row_gap - 0.24}]]
+set row_bottom [expr {$row_top - $row_height}]
+set row_cells [list tapvpwrvgnd_1 v {} buf_4 v 0 buf_4 v 1 tapvpwrvgnd_1 v {} \
+    buf_4 180 2 buf_4 180 3 tapvpwrvgnd_1 v {}]
+set row_width 0.0
+foreach {type orientation bit} $row_cells {
+    set row_width [expr {$row_width + [cell_width $type]}]
+}
+set x [expr {-$row_width / 2.0}]
+foreach {type orientation bit} $row_cells {
+    set width [cell_width $type]
+    if {$orientation eq "180"} {
+        place sky130_fd_sc_hd__$type [expr {$x + $width}] $row_top 180
+        set sign -1
+        set origin [expr {$x + $width}]
+    } else {
+        place sky130_fd_sc_hd__$type $x $row_top v
+        set sign 1
+        set origin $x
+    }
+    set x [expr {$x + $width}]
+    if {$bit eq ""} continue
+
+    # output on metal3 over to its series resistor and up to the drive head
+    set out_x [expr {$origin + $sign * $buffer_out_x}]
+    set out_y [expr {$row_top - $buffer_out_y}]
+    pin_contact $out_x $out_y
+    rect metal2 [expr {$out_x - 0.21}] [expr {$out_y - 0.16}] [expr {$out_x + 0.21}] [expr {$out_y + 0.16}]
+    rect via2 [expr {$out_x - 0.14}] [expr {$out_y - 0.14}] [expr {$out_x + 0.14}] [expr {$out_y + 0.14}]
+    rect metal3 [expr {$out_x - 0.25}] [expr {$out_y - 0.25}] [expr {$out_x + 0.25}] [expr {$out_y + 0.25}]
+    set series_x [dict get $drive_x $bit]
+    rect metal3 [expr {min($out_x, $series_x) - 0.21}] [expr {$out_y - 0.2}] [expr {max($out_x, $series_x) + 0.21}] [expr {$out_y + 0.2}]
+    rect metal3 [expr {$series_x - 0.21}] [expr {$out_y - 0.2}] [expr {$series_x + 0.21}] [expr {$series_y + $sy1 + 0.2}]
+
+    # input on metal2 down to its pin under the vdd rail
+    set in_x [expr {$origin + $sign * $buffer_in_x}]
+    set in_y [expr {$row_top - $buffer_in_y}]
+    set pin_y [expr {$row_bottom - $vdd_height + 0.24 - 0.6}]
+    pin_contact $in_x $in_y
+    rect metal2 [expr {$in_x - 0.14}] [expr {$pin_y - 0.19}] [expr {$in_x + 0.14}] $in_y
+    rect via2 [expr {$in_x - 0.14}] [expr {$pin_y - 0.14}] [expr {$in_x + 0.14}] [expr {$pin_y + 0.14}]
+    rect metal3 [expr {$in_x - 0.25}] [expr {$pin_y - 0.25}] [expr {$in_x + 0.25}] [expr {$pin_y + 0.25}]
+    label c$bit center metal3
+}
+
+# row rails across the cell, vss strapped up to its bar at both ends
+rect metal1 $left_edge [expr {$row_top - 0.24}] [expr {-$left_edge}] [expr {$row_top + 0.24}]
+rect metal1 $left_edge [expr {$row_bottom - $vdd_height + 0.24}] [expr {-$left_edge}] [expr {$row_bottom + 0.24}]
+foreach x1 [list $left_edge [expr {-$left_edge - 0.5}]] {
+    rect metal1 $x1 [expr {$row_top - 0.24}] [expr {$x1 + 0.5}] $vss_y
+}
+
 # ports
 rect metal4 $left_edge $bus_y1 [expr {$left_edge + 0.3}] $bus_y2
 label p center metal4
@@ -340,5 +419,7 @@ label n center metal4
 rect metal1 $left_edge [expr {$vss_y - $vss_height / 2.0}] [expr {-$left_edge}] [expr {$vss_y + $vss_height / 2.0}]
 rect metal1 $left_edge [expr {$vss_y - $vss_height / 2.0}] [expr {$left_edge + 0.5}] [expr {$vss_y + $vss_height / 2.0}]
 label vss center metal1
+rect metal1 $left_edge [expr {$row_bottom - $vdd_height + 0.24}] [expr {$left_edge + 0.5}] [expr {$row_bottom + 0.24}]
+label vdd center metal1
 
 finish $cell

@@ -3,8 +3,8 @@
 
 * resonator
 xtransformer p1 n1 vdd p2 n2 vdd transformer
-xbank1 p1 n1 c0 c1 c2 c3 vss cap_bank
-xbank2 p2 n2 c0 c1 c2 c3 vss cap_bank
+xbank1 p1 n1 c0 c1 c2 c3 vdd vss cap_bank
+xbank2 p2 n2 c0 c1 c2 c3 vdd vss cap_bank
 xvaractor1 p1 n1 vtune vbias vss varactor_pair
 xvaractor2 p2 n2 vtune vbias vss varactor_pair
 

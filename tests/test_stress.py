@@ -29,12 +29,20 @@ def test_terminals_follow_ports_and_inner_nets():
     assert devices["xcore.XM2"] == ("vdd", "inp", "xdut.xcore.mid")
     assert devices["xdetector.XM1"] == ("inp", "inp", "0")
     assert "xdetector.XM3" not in devices
-    assert not any(name.startswith("xbank") for name in devices)
+    assert devices["xbank1.XM0"] == ("xdut.xbank1.a", "xdut.xbank1.gate", "xdut.xbank1.b")
+
+
+def test_kit_cells_off_the_tank_are_not_judged():
+    devices = stress.device_terminals(CASES / "jewel_tank.spice", CASES)
+    assert not any(name.startswith(("xbank1.x", "xbank2.x")) for name in devices)
+    assert not any(name.startswith("xbank1.XR") for name in devices)
 
 
 def test_largest_voltage_of_a_known_run():
     devices = stress.device_terminals(CASES / "jewel_tank.spice", CASES)
-    data = run(inp=swing, vdd=1.8, **{"xdut.xcore.gate": 0.5, "xdut.xcore.mid": 0.2})
+    banks = {f"xdut.{bank}.{net}": value for bank in ("xbank1", "xbank2")
+             for net, value in (("a", 0.0), ("b", 0.0), ("gate", 1.6))}
+    data = run(inp=swing, vdd=1.8, **{"xdut.xcore.gate": 0.5, "xdut.xcore.mid": 0.2}, **banks)
     value, device = stress.largest_v(data, devices)
     assert value == pytest.approx(2.2, abs=2e-3)
     assert device in ("xcore.XM1", "xdetector.XM1")

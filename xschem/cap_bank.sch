@@ -11,7 +11,8 @@ C {ipin.sym} -400 -20 0 0 {name=p3 lab=c0}
 C {ipin.sym} -400 20 0 0 {name=p4 lab=c1}
 C {ipin.sym} -400 60 0 0 {name=p5 lab=c2}
 C {ipin.sym} -400 100 0 0 {name=p6 lab=c3}
-C {iopin.sym} -400 140 0 0 {name=p7 lab=vss}
+C {iopin.sym} -400 140 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -400 180 0 0 {name=p7 lab=vss}
 T {bit 0} 0 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=C0a model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 0 {name=l8 lab=p}
@@ -100,7 +101,11 @@ C {lab_pin.sym} -300 370 0 0 {name=l80 lab=p}
 C {lab_pin.sym} -300 430 0 0 {name=l81 lab=n}
 T {sets the top of the high band with 3 nH, trimmed on the extracted core} -260 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 250 0 0 {name=R0s W=0.35 L=4.8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 220 0 0 {name=l301 lab=c0}
+C {lab_pin.sym} 600 220 0 0 {name=l301 lab=drive0}
+C {sky130_stdcells/buf_4.sym} 600 120 0 0 {name=xdrive0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 560 120 0 0 {name=l330 lab=c0}
+C {lab_pin.sym} 640 120 0 1 {name=l331 lab=drive0}
+T {kit buf_4, whose 1.2k output drops about 30 mV at the divider's 25 uA, where buf_1 would drop 150 mV} 540 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 280 0 0 {name=l302 lab=g0}
 C {lab_pin.sym} 580 250 0 0 {name=l303 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 750 250 0 0 {name=R0g W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
@@ -109,7 +114,10 @@ C {lab_pin.sym} 750 280 0 0 {name=l305 lab=vss}
 C {lab_pin.sym} 730 250 0 0 {name=l306 lab=vss}
 T {gate at 0.92 vdd, so the on switch stays within 1.98 V of its channel at the crests} 640 205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 250 0 0 {name=R1s W=0.35 L=4.8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 220 0 0 {name=l307 lab=c1}
+C {lab_pin.sym} 1500 220 0 0 {name=l307 lab=drive1}
+C {sky130_stdcells/buf_4.sym} 1500 120 0 0 {name=xdrive1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1460 120 0 0 {name=l332 lab=c1}
+C {lab_pin.sym} 1540 120 0 1 {name=l333 lab=drive1}
 C {lab_pin.sym} 1500 280 0 0 {name=l308 lab=g1}
 C {lab_pin.sym} 1480 250 0 0 {name=l309 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1650 250 0 0 {name=R1g W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
@@ -117,7 +125,10 @@ C {lab_pin.sym} 1650 220 0 0 {name=l310 lab=g1}
 C {lab_pin.sym} 1650 280 0 0 {name=l311 lab=vss}
 C {lab_pin.sym} 1630 250 0 0 {name=l312 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2400 250 0 0 {name=R2s W=0.35 L=4.8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 220 0 0 {name=l313 lab=c2}
+C {lab_pin.sym} 2400 220 0 0 {name=l313 lab=drive2}
+C {sky130_stdcells/buf_4.sym} 2400 120 0 0 {name=xdrive2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2360 120 0 0 {name=l334 lab=c2}
+C {lab_pin.sym} 2440 120 0 1 {name=l335 lab=drive2}
 C {lab_pin.sym} 2400 280 0 0 {name=l314 lab=g2}
 C {lab_pin.sym} 2380 250 0 0 {name=l315 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2550 250 0 0 {name=R2g W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
@@ -125,7 +136,10 @@ C {lab_pin.sym} 2550 220 0 0 {name=l316 lab=g2}
 C {lab_pin.sym} 2550 280 0 0 {name=l317 lab=vss}
 C {lab_pin.sym} 2530 250 0 0 {name=l318 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 3300 250 0 0 {name=R3s W=0.35 L=4.8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3300 220 0 0 {name=l319 lab=c3}
+C {lab_pin.sym} 3300 220 0 0 {name=l319 lab=drive3}
+C {sky130_stdcells/buf_4.sym} 3300 120 0 0 {name=xdrive3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 3260 120 0 0 {name=l336 lab=c3}
+C {lab_pin.sym} 3340 120 0 1 {name=l337 lab=drive3}
 C {lab_pin.sym} 3300 280 0 0 {name=l320 lab=g3}
 C {lab_pin.sym} 3280 250 0 0 {name=l321 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 3450 250 0 0 {name=R3g W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}

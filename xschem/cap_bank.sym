@@ -24,6 +24,9 @@ T {c2} -125 6 0 0 0.2 0.2 {}
 B 5 -152.5 27.5 -147.5 32.5 {name=c3 dir=in}
 L 4 -150 30 -130 30 {}
 T {c3} -125 26 0 0 0.2 0.2 {}
-B 5 147.5 7.5 152.5 12.5 {name=vss dir=inout}
+B 5 147.5 7.5 152.5 12.5 {name=vdd dir=inout}
 L 7 130 10 150 10 {}
-T {vss} 125 6 0 1 0.2 0.2 {}
+T {vdd} 125 6 0 1 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=vss dir=inout}
+L 7 130 30 150 30 {}
+T {vss} 125 26 0 1 0.2 0.2 {}
