@@ -3,8 +3,12 @@
 A frequency search on the analog top with its detector, buffer and divider
 load, at tail code 8, picks the capacitor code and tuning voltage; the
 whole circuit then calibrates there from power-up with the logic in d_cosim.
+Each search run is aimed from the tank capacitance that the closest run so
+far implies, and regula falsi on the tuning voltage finishes the search
+once runs at one code lie on both sides of the target.
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -12,6 +16,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from jewel_tank import post  # noqa: E402
+from jewel_tank.model import CODE_MAX, COUPLING, INDUCTANCE_H  # noqa: E402
 from jewel_tank.ngspice import run_deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,12 +25,23 @@ TUNE_START = 0.6
 TOLERANCE = 0.004
 SEARCH_STEPS = 3
 
+# nominal tank per side, node to ground, code 0 at the top of TUNE_RANGE
+LEAST_F = 0.68e-12
+BANK_STEP_F = 19e-15
+
+# The varactor's capacitance falls as a tanh of vtune, about 70 fF over
+# TUNE_RANGE and steepest near 0.6 V. Middle and width are fitted to vtune
+# sweeps of the extracted core at tt, ss_hot and ff_cold.
+VARACTOR_F = 85e-15
+VARACTOR_MIDDLE_V = 0.57
+VARACTOR_WIDTH_V = 0.35
+
 SEARCH_DECK = """\
 edges search: band {band}, capacitor code {capcode}, tuning {vtune:.4f} V, tail code {tailcode}
 .include {header}
 .include {netlist}
 .param vdd={vdd} band={band} capcode={capcode} vtune={vtune:.4f} kick_ns=1
-.option num_threads=1
+.option num_threads=1 klu
 .include {root}/spice/jewel_tank.spice
 .include {root}/spice/transformer.spice
 .include {root}/benches/lib/divider_load.spice
@@ -36,6 +52,7 @@ edges search: band {band}, capacitor code {capcode}, tuning {vtune:.4f} V, tail 
 .control
 save v(xdut.p1) v(xdut.n1) i(vsupply)
 tran 3p 10n 0 3p
+rusage time
 meas tran supply_a avg i(vsupply) from=7n to=10n
 echo "supply_a = $&supply_a" > {name}_supply.txt
 set wr_singlescale
@@ -51,6 +68,36 @@ def supply_current_a(path):
     if len(words) != 3 or words[:2] != ["supply_a", "="]:
         raise RuntimeError(f"{path}: no supply current")
     return float(words[2])
+
+
+def tank_capacitance_f(frequency_ghz, band):
+    """Capacitance per side that rings at frequency_ghz in the band's mode, 1/(2 pi sqrt(L (1 +- k) C/2))."""
+    mode = 1 + COUPLING if band == 0 else 1 - COUPLING
+    omega = 2 * math.pi * frequency_ghz * 1e9
+    return 2 / (INDUCTANCE_H * mode * omega ** 2)
+
+
+def varactor_f(vtune):
+    return VARACTOR_F / 2 * (1 - math.tanh((vtune - VARACTOR_MIDDLE_V) / VARACTOR_WIDTH_V))
+
+
+def nominal_capacitance_f(capcode, vtune):
+    return LEAST_F + capcode * BANK_STEP_F + varactor_f(vtune) - varactor_f(TUNE_RANGE[1])
+
+
+def aim(capacitance_f):
+    """Code and tuning voltage that give capacitance_f on the nominal tank, the voltage nearest TUNE_START."""
+    fixed = LEAST_F - varactor_f(TUNE_RANGE[1])
+    code = round((capacitance_f - fixed - varactor_f(TUNE_START)) / BANK_STEP_F)
+    code = min(max(code, 0), CODE_MAX)
+    varactor = capacitance_f - fixed - code * BANK_STEP_F
+    if varactor >= varactor_f(TUNE_RANGE[0]):
+        vtune = TUNE_RANGE[0]
+    elif varactor <= varactor_f(TUNE_RANGE[1]):
+        vtune = TUNE_RANGE[1]
+    else:
+        vtune = VARACTOR_MIDDLE_V + VARACTOR_WIDTH_V * math.atanh(1 - 2 * varactor / VARACTOR_F)
+    return code, round(vtune, 4)
 
 
 def expand(path):
@@ -98,52 +145,40 @@ class Bench:
         return (stepped_ghz - frequency_ghz) * 1e3 / step_ma
 
     def search(self):
-        """Capacitor code by bisection at a fixed tuning voltage, then the voltage by regula falsi."""
+        """Code and tuning voltage aimed from the closest run's capacitance, regula falsi once bracketed.
+
+        The closest run's capacitance over the nominal tank's at its code
+        and voltage scales the whole nominal tank for the next aim. A
+        corner moves the bank steps with the rest of the capacitance, so a
+        scale predicts a jump of several codes better than an offset.
+        """
         target = self.target_ghz
+        goal = tank_capacitance_f(target, self.band)
         tried = []
 
-        def close_enough():
-            return abs(tried[-1][2] - target) <= TOLERANCE * target
+        def error(point):
+            return abs(point[2] - target)
 
-        def trial(code, vtune):
+        code, vtune = aim(goal)
+        for step in range(SEARCH_STEPS + 1):
             tried.append((code, vtune, self.frequency_ghz(code, vtune)))
-            return tried[-1][2]
+            best = min(tried, key=error)
+            if error(best) <= TOLERANCE * target or step == SEARCH_STEPS:
+                break
 
-        low, high = 0, 15
-        while low < high:
-            code = (low + high) // 2
-            frequency = trial(code, TUNE_START)
-            if close_enough():
-                return tried[-1]
-            if frequency > target:
-                low = code + 1
+            # runs on both sides at the closest run's code
+            below = [point for point in tried if point[0] == best[0] and point[2] < target]
+            above = [point for point in tried if point[0] == best[0] and point[2] > target]
+            if below and above:
+                _, v0, f0 = max(below, key=lambda point: point[2])
+                _, v1, f1 = min(above, key=lambda point: point[2])
+                code, vtune = best[0], round(v0 + (target - f0) * (v1 - v0) / (f1 - f0), 4)
             else:
-                high = code
-        code = low
-        below = [point for point in tried if point[0] == code]
-        if not below:
-            trial(code, TUNE_START)
-            if close_enough():
-                return tried[-1]
-            below = [tried[-1]]
-
-        # frequency rises with the tuning voltage
-        if below[0][2] < target:
-            bracket = [(TUNE_START, below[0][2]), (TUNE_RANGE[1], trial(code, TUNE_RANGE[1]))]
-        else:
-            bracket = [(TUNE_RANGE[0], trial(code, TUNE_RANGE[0])), (TUNE_START, below[0][2])]
-        if (bracket[0][1] - target) * (bracket[1][1] - target) <= 0:
-            for _ in range(SEARCH_STEPS):
-                if close_enough():
-                    break
-                (v0, f0), (v1, f1) = bracket
-                vtune = v0 + (target - f0) * (v1 - v0) / (f1 - f0)
-                frequency = trial(code, vtune)
-                if frequency < target:
-                    bracket[0] = (vtune, frequency)
-                else:
-                    bracket[1] = (vtune, frequency)
-        return min(tried, key=lambda point: abs(point[2] - target))
+                scale = tank_capacitance_f(best[2], self.band) / nominal_capacitance_f(*best[:2])
+                code, vtune = aim(goal / scale)
+            if any(point[:2] == (code, vtune) for point in tried):
+                break
+        return best
 
     def calibrate(self, capcode, vtune):
         lines = expand(ROOT / "benches" / "function.sp")[1:]
