@@ -52,11 +52,11 @@ edges search: band {band}, capacitor code {capcode}, tuning {vtune:.4f} V, tail 
 .control
 save v(xdut.p1) v(xdut.n1) i(vsupply)
 tran 3p 10n 0 3p
-rusage time
 meas tran supply_a avg i(vsupply) from=7n to=10n
 echo "supply_a = $&supply_a" > {name}_supply.txt
 set wr_singlescale
 wrdata {name}.txt v(xdut.p1)-v(xdut.n1)
+shell sh {root}/scripts/ngspice_cpu.sh
 .endc
 .end
 """
