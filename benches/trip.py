@@ -1,6 +1,8 @@
 """trip: peak differential amplitude at which the calibration loop trips on the tank's own waveform."""
 
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -16,20 +18,36 @@ ROOT = Path(__file__).resolve().parents[1]
 # band, capcode and vtune of each region
 CONDITIONS = {4.0: (0, 4, 0.6), 5.0: (1, 5, 0.9)}
 
-CODE_STEP_NS = 8.0
-STOP_NS = 20.0
-WINDOWS_NS = ((4.0, 8.0), (16.0, 20.0))
+# tank run: a 10 ps step reads the amplitudes up to 1 % high at 5 GHz, but moves their ratio by
+# less than 0.1 %
+CODE_STEP_NS = 7.0
+STOP_NS = 16.0
+WINDOWS_NS = ((4.5, 7.0), (13.0, 16.0))
+TANK_STEP_PS = 10
 HARMONICS = 6
 TARGET_V = 0.62
 SEARCH_V = (0.35, 0.95)
-SEARCH_STEPS = 10
+
+# the references hold the comparator in reset until 30 ns, because det needs that long to come
+# within 0.2 mV of its final value at ss_hot. The comparator output crosses mid-rail about 1 ns
+# after the release at ss_hot, even a few tenths of a millivolt from the trip, and holds until
+# the logic reads it 15.6 ns later, so each run stops 2 ns after the release.
+RELEASE_NS = 30.0
+LEAD_NS = 0.5
+DECIDE_NS = 2.0
+
+# search in volts of peak differential amplitude, where det rises about 0.62 V per volt
+DETECTOR_GAIN = 0.62
+REFERENCE_GAP_V = 0.010
+RESOLUTION_V = 0.0006
+MOST_STEPS = 14
 
 TANK_DECK = """\
 trip tank: band {band}, capacitor code {capcode}, tuning {vtune} V, tail code 0 then 1
 .include {header}
 .include {netlist}
 .param vdd={vdd} band={band} capcode={capcode} vtune={vtune} kick_ns=1
-.option num_threads=1
+.option num_threads=1 klu
 .include {root}/spice/jewel_tank.spice
 .include {root}/spice/transformer.spice
 .include {root}/benches/lib/divider_load.spice
@@ -44,21 +62,18 @@ vt3 t3_drive 0 0
 ikick xdut.p1 xdut.n1 pulse(0 5m 0.5n 20p 20p 60p 1)
 .control
 save v(xdut.p1) v(xdut.n1) v(xdut.vbn)
-tran 4p {stop}n 0 4p
+tran {tank_step}p {stop}n 0 {tank_step}p
+rusage time
 set wr_singlescale
 wrdata tank.txt v(xdut.p1) v(xdut.n1) v(xdut.vbn)
 .endc
 .end
 """
 
-# the clock holds the comparator in reset until 30 ns, because the clamps take about
-# 25 ns to settle the gate troughs from the operating point. The logic reads above at
-# the next rising edge, 15.6 ns after the falling one.
-TRIP_DECK = """\
-trip search: detector and comparator on the tank waveform of tail code {code}
+SEARCH_CIRCUIT = """\
 .include {header}
 .include {netlist}
-.param vdd={vdd} vtarget={vtarget}
+.param vdd={vdd} vtarget={vtarget} level={level:.6f}
 .option num_threads=1 reltol=1e-4
 
 vsupply vdd 0 {{vdd}}
@@ -69,39 +84,145 @@ rtarget_source vtarget_ref vtarget 200
 vbn_source vbn 0 {vbn:.6f}
 
 * the tank waveform as a harmonic series, because a pwl copy puts a breakpoint on every sample
-vscale scale 0 1
+vscale scale 0 {{level}}
 btank_p inp 0 v={mean_p:.6f}+v(scale)*({wave_p})
 btank_n inn 0 v={mean_n:.6f}+v(scale)*({wave_n})
 
-vclock_source clock_ref 0 pwl(0 {{vdd}} 30n {{vdd}} 30.1n 0)
+vclock_source clock_ref 0 pwl({clock})
 rclock_source clock_ref clock 50
 xclock_buffer clock 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 xdetector vdd 0 inp inn vbias vtarget vbn det rep peak_detector
 xcomparator vdd 0 clk det rep above strongarm
 xload above 0 0 vdd vdd above_load sky130_fd_sc_hd__buf_2
+"""
 
+# two runs from the operating point, each read a whole number of periods into the run,
+# just before the release
+REFERENCE_DECK = """\
+trip references: detector and comparator on the tank waveform of tail code {code}
+{circuit}
 .control
-save v(above) v(det) v(rep)
-let low = {low}
-let high = {high}
+save v(above) v(det) v(rep) {states}
 let half = 0.5 * {vdd}
-foreach step {steps}
-  let scale = 0.5 * (low + high)
-  alter vscale dc = $&scale
-  tran 10p 45.6n 0 10p
-  meas tran decision find v(above) at=45.6n
-  meas tran det_v avg v(det) from=29n to=30n
-  meas tran rep_v avg v(rep) from=29n to=30n
-  echo "step $step scale $&scale above $&decision det $&det_v rep $&rep_v"
-  if decision > half
-    let high = scale
-  else
-    let low = scale
+* declared before the first run, so that destroy all keeps it
+let second = {level:.6f}
+tran 10p {end:.4f}n 0 10p
+rusage time
+meas tran decision find v(above) at={stop:.4f}n
+meas tran det_v avg v(det) from={average:.4f}n to={release:.4f}n
+meas tran rep_v avg v(rep) from={average:.4f}n to={release:.4f}n
+{measures_0}
+echo "reference 0 scale {level:.6f} above $&decision det $&det_v rep $&rep_v"
+
+* the second run goes past the predicted trip, on the side that the first decision gives
+let second = {level:.6f} + (rep_v - det_v) / {gain:.6f}
+if decision > half
+  if second > {level:.6f}
+    let second = {level:.6f}
   end
+  let second = second - {gap:.6f}
+else
+  if second < {level:.6f}
+    let second = {level:.6f}
+  end
+  let second = second + {gap:.6f}
+end
+destroy all
+alterparam level=$&second
+reset
+save v(above) v(det) v(rep) {states}
+tran 10p {end:.4f}n 0 10p
+rusage time
+meas tran decision find v(above) at={stop:.4f}n
+meas tran det_v avg v(det) from={average:.4f}n to={release:.4f}n
+meas tran rep_v avg v(rep) from={average:.4f}n to={release:.4f}n
+{measures_1}
+echo "reference 1 scale $&second above $&decision det $&det_v rep $&rep_v"
+.endc
+.end
+"""
+
+# every further run starts from the detector state that the references give at its scale,
+# so the comparator can be released within the first few periods
+BISECTION_DECK = """\
+trip bisection: detector and comparator on the tank waveform of tail code {code}
+{circuit}
+.ic {states}
+.control
+let half = 0.5 * {vdd}
+let low = {low:.6f}
+let high = {high:.6f}
+let low_known = {low_known}
+let high_known = {high_known}
+let span = {span:.6f}
+let bottom = {bottom:.6f}
+let top = {top:.6f}
+let trial = 0
+let probe = 0
+let count = 0
+while count < {most}
+  if high_known = 0
+    let trial = 2
+    let probe = high
+  else
+    if low_known = 0
+      let trial = 1
+      let probe = low
+    else
+      if high - low < {resolution:.6f}
+        break
+      end
+      let trial = 0
+      let probe = 0.5 * (low + high)
+    end
+  end
+  alterparam level=$&probe
+  reset
+  save v(above) v(det) v(rep)
+  tran 10p {end:.4f}n 0 10p
+  rusage time
+  meas tran decision find v(above) at={stop:.4f}n
+  meas tran det_v avg v(det) from={average:.4f}n to={release:.4f}n
+  meas tran rep_v avg v(rep) from={average:.4f}n to={release:.4f}n
+  echo "step $&count scale $&probe above $&decision det $&det_v rep $&rep_v"
+  if decision > half
+    if trial = 1
+      if low le bottom
+        break
+      end
+      let high = low
+      let high_known = 1
+      let low = low - span
+      let span = 2 * span
+      if low lt bottom
+        let low = bottom
+      end
+    else
+      let high = probe
+      let high_known = 1
+    end
+  else
+    if trial = 2
+      if high ge top
+        break
+      end
+      let low = high
+      let low_known = 1
+      let high = high + span
+      let span = 2 * span
+      if high gt top
+        let high = top
+      end
+    else
+      let low = probe
+      let low_known = 1
+    end
+  end
+  let count = count + 1
   destroy all
 end
-echo "result $&low $&high"
+echo "result $&low $&high $&low_known $&high_known"
 .endc
 .end
 """
@@ -122,16 +243,27 @@ class Bench:
         return run_deck(self.folder, name, text)
 
     def tank(self):
-        self.ngspice("tank", TANK_DECK.format(
+        log = self.ngspice("tank", TANK_DECK.format(
             header=self.header, netlist=self.netlist, root=ROOT, vdd=self.vdd,
             band=self.band, capcode=self.capcode, vtune=self.vtune,
-            step=CODE_STEP_NS, step_end=CODE_STEP_NS + 0.1, stop=STOP_NS))
+            step=CODE_STEP_NS, step_end=CODE_STEP_NS + 0.1, stop=STOP_NS, tank_step=TANK_STEP_PS))
         data = np.loadtxt(self.folder / "tank.txt")
         if data[-1, 0] < STOP_NS * 1e-9 * 0.999:
             raise RuntimeError("tank run ended early, see tank.log")
-        return data
 
-    def search(self, data, code, vtarget):
+        # nodes of the detector, from the operating point table of the tank run
+        nodes = re.findall(r"^xdut\.xdetector\.(\S+)\s+\S+\s*$", log, re.M)
+        if not nodes:
+            raise RuntimeError("no detector nodes in tank.log")
+        return data, [f"xdetector.{node}" for node in nodes] + ["det", "rep"]
+
+    def decided(self, value, name):
+        if abs(value - 0.5 * self.vdd) < 0.25 * self.vdd:
+            raise RuntimeError(f"the comparator had not decided at the end of a run, "
+                               f"see {name}.log")
+        return value > 0.5 * self.vdd
+
+    def search(self, data, code, vtarget, nodes):
         time, p1, n1, vbn = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
         start, stop = (w * 1e-9 for w in WINDOWS_NS[code])
         inside = (time >= start) & (time <= stop)
@@ -167,29 +299,109 @@ class Bench:
         swing = dense @ (fit_p - fit_n)
         amplitude = 0.5 * float(np.max(swing) - np.min(swing))
 
-        # bisection of the scale in one run, so every step sees the same mismatch sample
-        low, high = (v / amplitude for v in SEARCH_V)
-        log = self.ngspice(f"search_{code}", TRIP_DECK.format(
-            header=self.header, netlist=self.netlist, vdd=self.vdd, vtarget=vtarget, code=code,
-            vbn=float(np.mean(vbn[inside])), wave_p=series(fit_p), wave_n=series(fit_n),
-            mean_p=fit_p[0], mean_n=fit_n[0],
-            low=low, high=high, steps=" ".join(str(k) for k in range(SEARCH_STEPS))))
-        steps = [line.split() for line in log.splitlines() if line.startswith("step ")]
-        result = [line.split() for line in log.splitlines() if line.startswith("result ")]
-        if len(steps) != SEARCH_STEPS or not result:
-            raise RuntimeError(f"search_{code} stopped early, see search_{code}.log")
-        decisions = [float(step[5]) > 0.5 * self.vdd for step in steps]
-        if all(decisions) or not any(decisions):
+        capture, lead = timing(2 * np.pi / omega * 1e9)
+
+        def circuit(level, clock):
+            return SEARCH_CIRCUIT.format(
+                header=self.header, netlist=self.netlist, vdd=self.vdd, vtarget=vtarget,
+                level=level, vbn=float(np.mean(vbn[inside])), wave_p=series(fit_p),
+                wave_n=series(fit_n), mean_p=fit_p[0], mean_n=fit_n[0], clock=clock)
+
+        # references
+        first = TARGET_V / amplitude
+        name = f"references_{code}"
+        clock = f"0 {{vdd}} {capture:.4f}n {{vdd}} {RELEASE_NS}n {{vdd}} {RELEASE_NS + 0.1}n 0"
+        measures = [[f"meas tran {tag}{k} find v({node}) at={capture:.4f}n"
+                     for k, node in enumerate(nodes)] for tag in "ab"]
+        log = self.ngspice(name, REFERENCE_DECK.format(
+            code=code, circuit=circuit(first, clock), vdd=self.vdd, level=first,
+            states=" ".join(f"v({node})" for node in nodes),
+            stop=RELEASE_NS + DECIDE_NS, end=RELEASE_NS + DECIDE_NS + 0.05, release=RELEASE_NS,
+            average=RELEASE_NS - 1.0,
+            measures_0="\n".join(measures[0]), measures_1="\n".join(measures[1]),
+            gain=DETECTOR_GAIN * amplitude, gap=REFERENCE_GAP_V / amplitude))
+        references = runs(log, "reference", name)
+        values = dict(re.findall(r"^([ab]\d+)\s*=\s*(\S+)", log, re.M))
+        if len(references) != 2 or len(values) != 2 * len(nodes):
+            raise RuntimeError(f"{name} stopped early, see {name}.log")
+        scales = [reference[0] for reference in references]
+        decisions = [self.decided(reference[1], name) for reference in references]
+        states = [np.array([float(values[f"{tag}{k}"]) for k in range(len(nodes))]) for tag in "ab"]
+
+        # bracket of the references, with an end still to be tried where both decisions agree
+        span = 2 * REFERENCE_GAP_V / amplitude
+        bottom, top = (v / amplitude for v in SEARCH_V)
+        if decisions[0] != decisions[1]:
+            low, high = scales[decisions.index(False)], scales[decisions.index(True)]
+            known = (1, 1)
+        elif decisions[0]:
+            high = min(scales)
+            low, known = max(high - span, bottom), (0, 1)
+        else:
+            low = max(scales)
+            high, known = min(low + span, top), (1, 0)
+
+        # bisection
+        slope = (states[1] - states[0]) / (scales[1] - scales[0])
+        base = states[0] - slope * scales[0]
+        name = f"bisection_{code}"
+        clock = f"0 {{vdd}} {lead:.4f}n {{vdd}} {lead + 0.1:.4f}n 0"
+        log = self.ngspice(name, BISECTION_DECK.format(
+            code=code, circuit=circuit(0.5 * (low + high), clock), vdd=self.vdd,
+            states="\n+ ".join(f"v({node})={{{b:.9g}{s:+.9g}*level}}"
+                               for node, b, s in zip(nodes, base, slope)),
+            low=low, high=high, low_known=known[0], high_known=known[1], span=span,
+            bottom=bottom, top=top, most=MOST_STEPS, resolution=RESOLUTION_V / amplitude,
+            stop=lead + DECIDE_NS, end=lead + DECIDE_NS + 0.05, release=lead,
+            average=max(lead - 1.0, 0.0)))
+        steps = runs(log, "step", name)
+        result = re.findall(r"^result (\S+) (\S+) (\S+) (\S+)$", log, re.M)
+        if not steps or not result:
+            raise RuntimeError(f"{name} stopped early, see {name}.log")
+        for step in steps:
+            self.decided(step[1], name)
+        low, high, low_known, high_known = (float(v) for v in result[0])
+        if not (low_known and high_known):
             raise RuntimeError(f"the comparator did not flip between {SEARCH_V[0]} and "
-                               f"{SEARCH_V[1]} V, see search_{code}.log")
-        trip = 0.5 * (float(result[0][1]) + float(result[0][2])) * amplitude
-        common_mode = float(steps[-1][9])
+                               f"{SEARCH_V[1]} V, see {name}.log")
+        if high - low > 1.01 * RESOLUTION_V / amplitude:
+            raise RuntimeError(f"the search did not close in {MOST_STEPS} runs, see {name}.log")
+        trip = 0.5 * (low + high) * amplitude
+        if not SEARCH_V[0] < trip < SEARCH_V[1]:
+            raise RuntimeError(f"the trip of {trip:.4f} V is outside {SEARCH_V[0]} to "
+                               f"{SEARCH_V[1]} V")
+        common_mode = steps[-1][3]
         return trip, common_mode
+
+
+def timing(period):
+    """Capture time of the references and release time of the bisection runs, in ns."""
+
+    # the references read the detector a whole number of periods into the run, just before the
+    # release at 30 ns, and each bisection run starts from that phase and is released at the
+    # same phase, because the ripple on det moves the decision by about a millivolt
+    capture = period * math.floor(RELEASE_NS / period)
+    if RELEASE_NS - capture < 0.01:
+        capture -= period
+    offset = RELEASE_NS - capture
+    return capture, offset + period * math.ceil((LEAD_NS - offset) / period)
+
+
+def runs(log, kind, name):
+    """Scale, decision, det and rep of every run that the deck echoed; a failed measure raises."""
+    found = []
+    for line in log.splitlines():
+        if line.startswith(f"{kind} "):
+            fields = re.fullmatch(rf"{kind} \S+ scale (\S+) above (\S+) det (\S+) rep (\S+)", line)
+            if not fields:
+                raise RuntimeError(f"a measure failed in {name}, see {name}.log")
+            found.append([float(v) for v in fields.groups()])
+    return found
 
 
 def main():
     bench = Bench()
-    data = bench.tank()
+    data, nodes = bench.tank()
     vtarget = os.environ.get("SIGNOFF_VTARGET") or next(
         line.split("=")[1].split()[0]
         for line in (ROOT / "benches" / "lib" / "harness.spice").read_text().splitlines()
@@ -199,7 +411,7 @@ def main():
 
     # the waveform nearer the target amplitude keeps the scale, and the ripple's share, close to one
     code = int(np.argmin([abs(a - TARGET_V) for a in amplitudes]))
-    trip, common_mode = bench.search(data, code, vtarget)
+    trip, common_mode = bench.search(data, code, vtarget, nodes)
     ratio = amplitudes[1] / amplitudes[0]
     print(f"amp_code0_v = {amplitudes[0]:.4f}")
     print(f"amp_code1_v = {amplitudes[1]:.4f}")
