@@ -36,6 +36,9 @@ RELEASE_NS = 30.0
 LEAD_NS = 0.5
 DECIDE_NS = 2.0
 
+# det stays within 0.05 mV of a 10 ps run at a 12 ps step, but moves by 0.5 mV at 17 ps
+SEARCH_STEP_PS = 12
+
 # search in volts of peak differential amplitude, where det rises about 0.62 V per volt
 DETECTOR_GAIN = 0.62
 REFERENCE_GAP_V = 0.010
@@ -107,7 +110,7 @@ save v(above) v(det) v(rep) {states}
 let half = 0.5 * {vdd}
 * declared before the first run, so that destroy all keeps it
 let second = {level:.6f}
-tran 10p {end:.4f}n 0 10p
+tran {step}p {end:.4f}n 0 {step}p
 rusage time
 meas tran decision find v(above) at={stop:.4f}n
 meas tran det_v avg v(det) from={average:.4f}n to={release:.4f}n
@@ -132,7 +135,7 @@ destroy all
 alterparam level=$&second
 reset
 save v(above) v(det) v(rep) {states}
-tran 10p {end:.4f}n 0 10p
+tran {step}p {end:.4f}n 0 {step}p
 rusage time
 meas tran decision find v(above) at={stop:.4f}n
 meas tran det_v avg v(det) from={average:.4f}n to={release:.4f}n
@@ -180,7 +183,7 @@ while count < {most}
   alterparam level=$&probe
   reset
   save v(above) v(det) v(rep)
-  tran 10p {end:.4f}n 0 10p
+  tran {step}p {end:.4f}n 0 {step}p
   rusage time
   meas tran decision find v(above) at={stop:.4f}n
   meas tran det_v avg v(det) from={average:.4f}n to={release:.4f}n
@@ -316,7 +319,8 @@ class Bench:
         log = self.ngspice(name, REFERENCE_DECK.format(
             code=code, circuit=circuit(first, clock), vdd=self.vdd, level=first,
             states=" ".join(f"v({node})" for node in nodes),
-            stop=RELEASE_NS + DECIDE_NS, end=RELEASE_NS + DECIDE_NS + 0.05, release=RELEASE_NS,
+            step=SEARCH_STEP_PS, stop=RELEASE_NS + DECIDE_NS, end=RELEASE_NS + DECIDE_NS + 0.05,
+            release=RELEASE_NS,
             average=RELEASE_NS - 1.0,
             measures_0="\n".join(measures[0]), measures_1="\n".join(measures[1]),
             gain=DETECTOR_GAIN * amplitude, gap=REFERENCE_GAP_V / amplitude))
@@ -352,7 +356,7 @@ class Bench:
                                for node, b, s in zip(nodes, base, slope)),
             low=low, high=high, low_known=known[0], high_known=known[1], span=span,
             bottom=bottom, top=top, most=MOST_STEPS, resolution=RESOLUTION_V / amplitude,
-            stop=lead + DECIDE_NS, end=lead + DECIDE_NS + 0.05, release=lead,
+            step=SEARCH_STEP_PS, stop=lead + DECIDE_NS, end=lead + DECIDE_NS + 0.05, release=lead,
             average=max(lead - 1.0, 0.0)))
         steps = runs(log, "step", name)
         result = re.findall(r"^result (\S+) (\S+) (\S+) (\S+)$", log, re.M)
