@@ -36,6 +36,9 @@ VARACTOR_F = 85e-15
 VARACTOR_MIDDLE_V = 0.57
 VARACTOR_WIDTH_V = 0.35
 
+# done at 238 ns, then the 100 ns that the spectrum reads
+STOP_NS = 344
+
 SEARCH_DECK = """\
 edges search: band {band}, capacitor code {capcode}, tuning {vtune:.4f} V, tail code {tailcode}
 .include {header}
@@ -189,9 +192,9 @@ class Bench:
             f".include {self.header}",
             f".include {self.netlist}",
             *lines[:-1],
-            f".param vdd={self.vdd} band={self.band} capcode={capcode} vtune={vtune:.4f}",
+            f".param vdd={self.vdd} band={self.band} capcode={capcode} vtune={vtune:.4f} stop_ns={STOP_NS}",
             ".end", ""]))
-        return post.function(self.folder)
+        return post.function(self.folder, post.SPECTRUM_WINDOW_S, purity=True)
 
 
 def main():

@@ -1,11 +1,15 @@
 function: whole circuit calibrated by the logic from power-up
-.param vdd=1.8 band=0 capcode=8 vtune=0.9 kick_ns=21
+.param vdd=1.8 band=0 capcode=8 vtune=0.9 kick_ns=21 stop_ns=284
 .option num_threads=1 klu
 .include $ROOT/spice/jewel_tank.spice
 .include $ROOT/spice/transformer.spice
 .include $ROOT/benches/lib/divider_load.spice
 .include $ROOT/benches/lib/harness.spice
 .include $ROOT/benches/lib/calibration.spice
+
+* done comes 234 ns after enable at 4 ns, and the figures read the last 40 ns;
+* the edges bench reads 100 ns for its spectrum and stops 60 ns later
+.csparam stop_s = {stop_ns * 1e-9}
 
 .control
 save v(en) v(done) v(shortfall) v(t0) v(t1) v(t2) v(t3) i(vsupply)
@@ -23,8 +27,7 @@ save v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.tail1) v(xdut.tail2) v(v
 + v(xdut.xbank2.g1) v(xdut.xbank2.g2) v(xdut.xbank2.g3) v(xdut.xvaractor1.gp) v(xdut.xvaractor1.gn)
 + v(xdut.xvaractor2.gp) v(xdut.xvaractor2.gn) v(xdut.xbuffer.src) v(xdut.xdetector.gate_p)
 + v(xdut.xdetector.gate_n) v(xdut.xdetector.clamp) v(xdut.xdetector.pull_p1) v(xdut.xdetector.pull_n1)
-* done comes about 234 ns after enable at 4 ns, and the figures read the last 100 ns
-tran 4p 350n 0 8p
+tran 4p $&stop_s 0 8p
 let supply_power = -v(vdd) * i(vsupply)
 let source_power = supply_power - v(vdd_pins) * i(vpins) - v(vtarget_ref) * i(vtarget_source)
 + - v(vbias_ref) * i(vbias_source) - v(vtune_ref) * i(vtune_source)

@@ -66,9 +66,9 @@ ikick xdut.p1 xdut.n1 pulse(0 5m 0.5n 20p 20p 60p 1)
 .control
 save v(xdut.p1) v(xdut.n1) v(xdut.vbn)
 tran {tank_step}p {stop}n 0 {tank_step}p
-rusage time
 set wr_singlescale
 wrdata tank.txt v(xdut.p1) v(xdut.n1) v(xdut.vbn)
+shell sh {root}/scripts/ngspice_cpu.sh
 .endc
 .end
 """
@@ -111,7 +111,6 @@ let half = 0.5 * {vdd}
 * declared before the first run, so that destroy all keeps it
 let second = {level:.6f}
 tran {step}p {end:.4f}n 0 {step}p
-rusage time
 meas tran decision find v(above) at={stop:.4f}n
 meas tran det_v avg v(det) from={average:.4f}n to={release:.4f}n
 meas tran rep_v avg v(rep) from={average:.4f}n to={release:.4f}n
@@ -136,12 +135,12 @@ alterparam level=$&second
 reset
 save v(above) v(det) v(rep) {states}
 tran {step}p {end:.4f}n 0 {step}p
-rusage time
 meas tran decision find v(above) at={stop:.4f}n
 meas tran det_v avg v(det) from={average:.4f}n to={release:.4f}n
 meas tran rep_v avg v(rep) from={average:.4f}n to={release:.4f}n
 {measures_1}
 echo "reference 1 scale $&second above $&decision det $&det_v rep $&rep_v"
+shell sh {root}/scripts/ngspice_cpu.sh
 .endc
 .end
 """
@@ -184,7 +183,6 @@ while count < {most}
   reset
   save v(above) v(det) v(rep)
   tran {step}p {end:.4f}n 0 {step}p
-  rusage time
   meas tran decision find v(above) at={stop:.4f}n
   meas tran det_v avg v(det) from={average:.4f}n to={release:.4f}n
   meas tran rep_v avg v(rep) from={average:.4f}n to={release:.4f}n
@@ -226,6 +224,7 @@ while count < {most}
   destroy all
 end
 echo "result $&low $&high $&low_known $&high_known"
+shell sh {root}/scripts/ngspice_cpu.sh
 .endc
 .end
 """
@@ -317,7 +316,7 @@ class Bench:
         measures = [[f"meas tran {tag}{k} find v({node}) at={capture:.4f}n"
                      for k, node in enumerate(nodes)] for tag in "ab"]
         log = self.ngspice(name, REFERENCE_DECK.format(
-            code=code, circuit=circuit(first, clock), vdd=self.vdd, level=first,
+            root=ROOT, code=code, circuit=circuit(first, clock), vdd=self.vdd, level=first,
             states=" ".join(f"v({node})" for node in nodes),
             step=SEARCH_STEP_PS, stop=RELEASE_NS + DECIDE_NS, end=RELEASE_NS + DECIDE_NS + 0.05,
             release=RELEASE_NS,
@@ -351,7 +350,7 @@ class Bench:
         name = f"bisection_{code}"
         clock = f"0 {{vdd}} {lead:.4f}n {{vdd}} {lead + 0.1:.4f}n 0"
         log = self.ngspice(name, BISECTION_DECK.format(
-            code=code, circuit=circuit(0.5 * (low + high), clock), vdd=self.vdd,
+            root=ROOT, code=code, circuit=circuit(0.5 * (low + high), clock), vdd=self.vdd,
             states="\n+ ".join(f"v({node})={{{b:.9g}{s:+.9g}*level}}"
                                for node, b, s in zip(nodes, base, slope)),
             low=low, high=high, low_known=known[0], high_known=known[1], span=span,

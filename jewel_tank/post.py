@@ -19,7 +19,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 COUPLING = 0.17
 MODE_RATIO = math.sqrt((1 + COUPLING) / (1 - COUPLING))
-WINDOW_S = 100e-9
+FUNCTION_WINDOW_S = 40e-9
+SPECTRUM_WINDOW_S = 100e-9
 CORE_NODES = ("p1", "n1", "p2", "n2", "tail1", "tail2")
 
 FUNCTION_VECTORS = CORE_NODES + (
@@ -54,17 +55,20 @@ def purity_db(time, v, start, stop, carrier_hz, high_band):
     return measure.mode_purity_db(time, v, start, stop, carrier_hz, other_hz)
 
 
-def calibrated(data):
-    """Figures of a calibrated run: the last 100 ns after done."""
+def calibrated(data, window_s, purity=False):
+    """Figures of a calibrated run over its last window_s, which must lie after done.
+
+    The mode purity needs a window of about 70 ns or more to resolve the two modes.
+    """
     time = data["time"]
     supply = float(np.median(data["vdd"]))
     enable = rising_edge_s(time, data["en"], supply / 2)
     done = rising_edge_s(time, data["done"], supply / 2)
     stop = time[-1]
-    start = stop - WINDOW_S
+    start = stop - window_s
     if start < done:
         raise measure.WaveformError(
-            f"done at {done * 1e9:.1f} ns leaves less than 100 ns before the end")
+            f"done at {done * 1e9:.1f} ns leaves less than {window_s * 1e9:.0f} ns before the end")
 
     tank = data["p1"] - data["n1"]
     frequency = measure.frequency_hz(time, tank, start, stop)
@@ -73,22 +77,24 @@ def calibrated(data):
     power, supply_power = (float(np.trapezoid(data[name][keep], time[keep])) / window
                            for name in ("source_power", "supply_power"))
     code = sum(2 ** bit for bit in range(4) if data[f"t{bit}"][-1] > supply / 2)
-    return {
+    figures = {
         "amp_v": measure.peak_differential_v(time, tank, start, stop),
         "f_ghz": frequency / 1e9,
-        "purity_db": purity_db(time, tank, start, stop, frequency,
-                               np.median(data["band"]) > supply / 2),
         "done_ns": (done - enable) * 1e9,
         "power_mw": power * 1e3,
         "supply_power_mw": supply_power * 1e3,
         "tailcode": code,
         "shortfall": int(data["shortfall"][-1] > supply / 2),
     }
+    if purity:
+        figures["purity_db"] = purity_db(time, tank, start, stop, frequency,
+                                         np.median(data["band"]) > supply / 2)
+    return figures
 
 
-def function(folder):
+def function(folder, window_s=FUNCTION_WINDOW_S, purity=False):
     data = measure.read_wrdata(folder / "function.txt", FUNCTION_VECTORS, single_scale=True)
-    figures = calibrated(data)
+    figures = calibrated(data, window_s, purity)
     nodes = measure.read_wrdata(folder / "function_nodes.txt", stress.SAVED_NETS, single_scale=True)
     devices = stress.device_terminals(ROOT / "spice" / "jewel_tank.spice", ROOT / "build" / "netlist")
     figures["stress_v"], _ = stress.largest_v(nodes, devices)

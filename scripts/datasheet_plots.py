@@ -90,7 +90,7 @@ def spectrum_after_calibration(data, output):
     time = data["time"]
     tank = data["p1"] - data["n1"]
     stop = time[-1]
-    frequency, power = measure.spectrum(time, tank, stop - post.WINDOW_S, stop)
+    frequency, power = measure.spectrum(time, tank, stop - post.SPECTRUM_WINDOW_S, stop)
     power = 10 * np.log10(np.maximum(power / power.max(), 1e-30))
     figure, axis = plt.subplots(figsize=SIZE)
     keep = frequency <= 12e9

@@ -119,21 +119,29 @@ def calibrated_run(supply_w=10e-3, pins_w=0.4e-3, code=5):
 
 
 def test_power_counts_every_source_in_the_window():
-    figures = post.calibrated(calibrated_run(supply_w=10e-3, pins_w=0.4e-3))
+    figures = post.calibrated(calibrated_run(supply_w=10e-3, pins_w=0.4e-3), 100e-9, purity=True)
     assert figures["power_mw"] == pytest.approx(10.4, rel=1e-3)
     assert figures["supply_power_mw"] == pytest.approx(10.0, rel=1e-3)
 
 
 def test_calibrated_amplitude_code_and_done():
-    figures = post.calibrated(calibrated_run(code=5))
+    figures = post.calibrated(calibrated_run(code=5), 40e-9)
     assert figures["amp_v"] == pytest.approx(0.6, rel=1e-3)
     assert figures["f_ghz"] == pytest.approx(4.8, rel=1e-4)
     assert figures["tailcode"] == 5
     assert figures["done_ns"] == pytest.approx(234.0, abs=0.01)
+    assert "purity_db" not in figures
+
+
+def test_purity_needs_the_long_window():
+    assert post.calibrated(calibrated_run(), 100e-9, purity=True)["purity_db"] > 60
+    with pytest.raises(WaveformError, match="not resolved"):
+        post.calibrated(calibrated_run(), 40e-9, purity=True)
 
 
 def test_done_too_late_for_the_window_fails():
     data = calibrated_run()
     data["done"] = np.where(data["time"] > 260e-9, 1.8, 0.0)
     with pytest.raises(WaveformError):
-        post.calibrated(data)
+        post.calibrated(data, 100e-9)
+    assert post.calibrated(data, 40e-9)["tailcode"] == 5
