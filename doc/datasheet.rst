@@ -13,7 +13,9 @@ Description
 The resonator is a transformer of two equal centre-tapped windings (3 nH
 each, coupling 0.17, Q of 10 at 4.5 GHz). Each winding carries a 4-bit
 cap_mim_m3_1 bank with nfet_01v8 switches and a pair of nfet_01v8
-inversion-mode varactors whose gates are AC-coupled to the winding. With equal
+inversion-mode varactors whose gates are AC-coupled to the winding. Each bank
+bit drives its switch gate through a kit buffer from vdd and a divider to
+0.92 vdd, so a code pin draws only the buffer's gate current. With equal
 windings the two modes sit at f = 1/(2π·sqrt(LC(1±k))).
 
 An always-on NMOS cross-coupled pair (Gm1) drives the primary. In the low band
@@ -150,6 +152,11 @@ Operating conditions
 
 Every device of the tank stays within 1.98 V across each pair of its
 terminals at every corner, including warm-up at code 8.
+
+The power figure counts every source into the IP: the supply, the band and
+code pins and iref (from the bench's own pin supply), vbias, vtarget and
+vtune. The bench's clock buffer and the divider's input stage are not
+counted.
 
 Calibration sequence
 --------------------

@@ -242,6 +242,135 @@ that hold each repair run in every sign-off run.
        3.879 GHz at ff_cold and 5.169 GHz at ss_hot, 3.0% and 3.4% beyond
        the ends, with 96.9 MHz of least overlap (ss_cold).
 
+Sign-off run time and the next stage
+------------------------------------
+
+The third review reran the sign-off in a clean clone and read the plan for the
+periphery, power-down and the quadrature divider. R18, R20 and R21 are
+mended here. R19, R22 and R23 belong to the power-down mode and the divider,
+which are not built yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R18
+     - ``.ci/run`` of the revision with the model and datasheet spent 178
+       minutes in the spec check of jewel_tank and ended in SIGNOFF ERROR,
+       because coverage reached 32 to 40 of its 64 points per corner within
+       its 30-minute limit. Whole-circuit runs took 770 to 1,220 s with
+       eight at once.
+     - serious
+     - Every row, corner, sample count and limit is kept, and the time comes
+       out of the runs. All four drawn cells are simulated with their
+       parallel fingers merged, the transient decks use KLU, a calibrated
+       run enables at 4 ns and stops 50 ns (function) or 110 ns (edges)
+       after done, the edges search aims from the tank capacitance of each
+       run, coverage runs its four sweeps side by side, a trip sample
+       bisects from interpolated detector states, and ``make check`` starts
+       the five configurations at once. Each change is listed with its
+       figures in the table below.
+     - the README's CPU table and run time, from a clean-clone ``.ci/run``;
+       ``make cpu-table`` collects ``cpu_s`` of every deck
+       (scripts/ngspice_cpu.sh), because ngspice's rusage reports elapsed
+       time in this build.
+   * - R20
+     - Each bank bit's gate divider (about 59 kOhm) hung on its code pin,
+       202.5 uA from the pins at capcode 15 at tt (two banks), which the
+       power row did not see.
+     - serious
+     - cap_bank gains a vdd port, and each bit drives its divider through a
+       kit buf_4 from vdd, whose 1.2 kOhm output drops about 30 mV at the
+       divider's 25 uA. The pins see one buffer input each. Every source
+       into the IP (supply, pins and iref from their own bench supply vpins,
+       vbias, vtarget and vtune) now counts in ``power_mw``, and
+       ``supply_power_mw`` gives vsupply alone.
+     - power row at tt, band 1, capcode 15 (function bench, extracted core):
+       12.34 mW from vsupply before, 12.74 mW from every source after
+       (12.71 mW from vsupply, since the dividers now draw from it). The
+       code pins carry pA. signoff/cap_bank.toml passes (DRC, LVS, startup
+       0.183 V worst at ss_hot).
+   * - R21
+     - The per-run budgets added to about 340 CPU minutes with the next
+       stage's rows.
+     - serious
+     - The periphery's configurations take function_tt in the high band
+       (peak_detector, strongarm) and startup (output_buffer), as locked,
+       and the divider's rows will run on a short bench. No new cell is
+       drawn in this revision.
+     - each deck prints ``cpu_s``; a whole-circuit run measured 112 to 172
+       CPU s with seven or more other runs going (function bench, tt,
+       ss_hot and ff_cold), against the 3-minute budget.
+
+Each change that touches a bench was run at one corner before and after with
+``signoff sim`` on the extracted core. Before is the revision with the model
+and datasheet, after is this revision, and CPU is per run with four to ten
+runs going.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Bench and condition
+     - Before
+     - After
+     - Cause of the difference
+   * - function, tt, band 1, capcode 8
+     - 0.6327 V, 4.8729 GHz, code 2; 231 CPU s (400 ns)
+     - 0.6323 V, 4.8717 GHz, code 2; 112 CPU s (284 ns)
+     - merged vco_core fingers (one device a finger pair set, as the
+       schematic draws it), buffered bank gates
+   * - function, tt, band 1, capcode 15
+     - 0.6549 V, 12.34 mW (vsupply)
+     - 0.6571 V, 12.74 mW (every source)
+     - the bank dividers' 0.4 mW now counted
+   * - function, tt, band 1, capcode 0, 1.5 V
+     - 0.7956 V, 5.430 GHz, stress 1.841 V
+     - 0.7872 V, 5.428 GHz, stress 1.835 V
+     - as above
+   * - edges, tt, 5.0 GHz
+     - 4 search runs, capcode 4 at 0.600 V, 5.018 GHz; 0.669 V, 82.4 dB,
+       234.4 ns; 292 CPU s
+     - 2 search runs, capcode 4 at 0.530 V, 4.994 GHz; 0.658 V, 82.0 dB,
+       234.4 ns
+     - the search point moved within its 0.4% tolerance, to a lower
+       frequency where code 1 gives less swing
+   * - edges, tt, 4.0 GHz
+     - 7 search runs, capcode 9 at 0.675 V
+     - 2 search runs, capcode 9 at 0.675 V; 0.629 V, 81.7 dB, 234.4 ns
+     - same point
+   * - coverage, tt
+     - 3.6802 to 5.3926 GHz, overlap 116.3 MHz, ratios 0.745 and 1.004;
+       675 CPU s in one deck
+     - 3.6805 to 5.3930 GHz, overlap 116.6 MHz, ratios 0.745 and 1.005;
+       four decks of 135 to 151 CPU s side by side (ss_hot)
+     - merged fingers
+   * - startup, tail_dac configuration, tt
+     - 0.4475 and 0.3726 V (Magic's netlist)
+     - 0.4474 and 0.3726 V, 27 and 30 CPU s (merged)
+     - none
+   * - model, tt
+     - 0.462% and 0.375%
+     - 0.47% and 0.33%
+     - buffered bank gates
+   * - pushing, tt
+     - 18.5 MHz/V
+     - 18.2 MHz/V
+     - the pin supply moves with vdd, as the bench supply did
+   * - trip, tt, seeds 1 to 5, 4.0 and 5.0 GHz
+     - 0.5976 to 0.6239 V, 35 CPU s a sample
+     - within 1.1 mV of before (trip_top within 1.2 mV); about 11 CPU s
+     - a 10 ps tank step and windows at the same times after the kick
+   * - dac_step, detector, comparator, tail_noise
+     - unchanged circuits and analyses
+     - same figures
+     - only the CPU line was added
+
 Model and calibration logic
 ---------------------------
 
