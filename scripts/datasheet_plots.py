@@ -66,7 +66,7 @@ def frequency_against_code(runs, output):
 
 
 def calibration_trace(runs, output):
-    folder = only(runs / "function_tt", "spec/function/tt_band_0.0")
+    folder = only(runs / "function_tt", "spec/function/tt_band_0.0_stop_ns_344.0")
     data = measure.read_wrdata(folder / "function.txt", post.FUNCTION_VECTORS, single_scale=True)
     time = data["time"] * 1e9
     supply = float(np.median(data["vdd"]))

@@ -33,7 +33,8 @@ centre-tapped windings of 3 nH, coupling 0.17 and a series resistance that
 gives Q = 10 at 4.5 GHz on each winding, with no temperature coefficient. It
 stays outside the drawn core. Each winding carries a 4-bit cap_mim_m3_1 bank
 with nfet_01v8 switches and an nfet_01v8 inversion-mode varactor pair tuned
-from 0.3 to 1.5 V. In the low band a link of two series pfet_01v8 devices
+from 0.3 to 1.5 V. Each bank bit drives its switch gate through a kit buf_4
+from vdd and a divider to 0.92 vdd, so a code pin draws only gate current. In the low band a link of two series pfet_01v8 devices
 on each side between the windings damps the odd mode, which alone puts
 voltage across it. In the high band its gate is driven to vdd, so a crest
 must rise a threshold above the supply before the link conducts. The tail DAC's base legs run on their own filtered gate
@@ -135,16 +136,19 @@ analog blocks through sky130_fd_sc_hd__buf_2.
 
 The band and code pins are logic levels of vdd. The link's own driver sets
 its gate, so a band pin 0.1 V below vdd no longer lets the link conduct
-(project row pushing_band_low).
+(project row pushing_band_low). The power figure counts every source into
+the IP: vdd, the band and code pins and iref (fed from the bench's pin
+supply vpins), vbias, vtarget and vtune.
 
 ## Use
 
 ```
 make demo     # whole circuit at tt in both bands, with the calibration logic in d_cosim
-make check    # what CI runs: netlists, logic model, pytest, then signoff run
+make check    # what CI runs: netlists, logic model, pytest, then every configuration at once
 make sim BENCH=coverage CORNER=ss_hot     # one bench at one corner while designing
 make sim BENCH=edges CORNER=tt SIM_ARGS='--samples 0 --at fghz=4.0,5.0'
 make layout   # the drawn cells, build/layout/CELL.gds and .mag
+make cpu-table    # ngspice CPU of each bench in the last sign-off runs under build/signoff
 make crossings    # each block's shortest bench at the crossings of the ranges, outside CI
 make layout-png   # doc/generated_core_layout.png from the drawn cells
 make flow         # the calibration logic through the stock OpenROAD flow, build/flow
@@ -163,7 +167,8 @@ and the doc/generated_* files are generated, and each says by what.
 Sign-off needs the `signoff` command, a tool of this project's environment
 alongside xschem, ngspice 45 with XSPICE, Icarus Verilog 13, Magic, Yosys,
 OpenROAD with the stock flow under FLOW_HOME, KLayout and the sky130A PDK
-under PDK_ROOT. Its last line is the verdict, and only `SIGNOFF PASS`
-means signed off. `SIGNOFF OPEN` means that every failing item is on the
+under PDK_ROOT. The last line of each `signoff run` is its verdict, and
+`make check` prints the five runs' logs one after another once all have
+ended (build/check/CONFIG.log). Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the
 pending list in signoff/pending, which CI prints, with its reason and best
 figure.
