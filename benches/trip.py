@@ -28,11 +28,13 @@ HARMONICS = 6
 TARGET_V = 0.62
 SEARCH_V = (0.35, 0.95)
 
-# the references hold the comparator in reset until 30 ns, because det needs that long to come
-# within 0.2 mV of its final value at ss_hot. The comparator output crosses mid-rail about 1 ns
-# after the release at ss_hot, even a few tenths of a millivolt from the trip, and holds until
-# the logic reads it 15.6 ns later, so each run stops 2 ns after the release.
+# the first reference holds the comparator in reset until 30 ns, because det needs that long to
+# come within 0.2 mV of its final value at ss_hot. The second starts from the first one's state,
+# a few millivolts of det away, and settles in less. The comparator output crosses mid-rail
+# about 1 ns after the release at ss_hot, even a few tenths of a millivolt from the trip, and
+# holds until the logic reads it 15.6 ns later, so each run stops 2 ns after the release.
 RELEASE_NS = 30.0
+SECOND_NS = 20.0
 LEAD_NS = 0.5
 DECIDE_NS = 2.0
 
@@ -66,9 +68,9 @@ ikick xdut.p1 xdut.n1 pulse(0 5m 0.5n 20p 20p 60p 1)
 .control
 save v(xdut.p1) v(xdut.n1) v(xdut.vbn)
 tran {tank_step}p {stop}n 0 {tank_step}p
-rusage time
 set wr_singlescale
 wrdata tank.txt v(xdut.p1) v(xdut.n1) v(xdut.vbn)
+shell sh {root}/scripts/ngspice_cpu.sh
 .endc
 .end
 """
@@ -76,7 +78,7 @@ wrdata tank.txt v(xdut.p1) v(xdut.n1) v(xdut.vbn)
 SEARCH_CIRCUIT = """\
 .include {header}
 .include {netlist}
-.param vdd={vdd} vtarget={vtarget} level={level:.6f}
+.param vdd={vdd} vtarget={vtarget} level={level:.6f} capture={capture:.4f} release={release:.4f}
 .option num_threads=1 reltol=1e-4
 
 vsupply vdd 0 {{vdd}}
@@ -91,7 +93,9 @@ vscale scale 0 {{level}}
 btank_p inp 0 v={mean_p:.6f}+v(scale)*({wave_p})
 btank_n inn 0 v={mean_n:.6f}+v(scale)*({wave_n})
 
-vclock_source clock_ref 0 pwl({clock})
+* the clock's corner at the capture puts a time point there, because find interpolates linearly
+vclock_source clock_ref 0 pwl(0 {{vdd}} {{capture*1e-9}} {{vdd}} {{release*1e-9}} {{vdd}}
++ {{release*1e-9+1e-10}} 0)
 rclock_source clock_ref clock 50
 xclock_buffer clock 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
@@ -100,70 +104,114 @@ xcomparator vdd 0 clk det rep above strongarm
 xload above 0 0 vdd vdd above_load sky130_fd_sc_hd__buf_2
 """
 
-# two runs from the operating point, each read a whole number of periods into the run,
-# just before the release
-REFERENCE_DECK = """\
-trip references: detector and comparator on the tank waveform of tail code {code}
+# every run starts from a detector state that is linear in the scale: the operating point for
+# the first reference, the first reference's state for the second, and the line through both
+# references for the bisection, so the comparator can be released within the first few periods
+SEARCH_DECK = """\
+trip search: detector and comparator on the tank waveform of tail code {code}
 {circuit}
-.control
-save v(above) v(det) v(rep) {states}
-let half = 0.5 * {vdd}
-* declared before the first run, so that destroy all keeps it
-let second = {level:.6f}
-tran {step}p {end:.4f}n 0 {step}p
-rusage time
-meas tran decision find v(above) at={stop:.4f}n
-meas tran det_v avg v(det) from={average:.4f}n to={release:.4f}n
-meas tran rep_v avg v(rep) from={average:.4f}n to={release:.4f}n
-{measures_0}
-echo "reference 0 scale {level:.6f} above $&decision det $&det_v rep $&rep_v"
-
-* the second run goes past the predicted trip, on the side that the first decision gives
-let second = {level:.6f} + (rep_v - det_v) / {gain:.6f}
-if decision > half
-  if second > {level:.6f}
-    let second = {level:.6f}
-  end
-  let second = second - {gap:.6f}
-else
-  if second < {level:.6f}
-    let second = {level:.6f}
-  end
-  let second = second + {gap:.6f}
-end
-destroy all
-alterparam level=$&second
-reset
-save v(above) v(det) v(rep) {states}
-tran {step}p {end:.4f}n 0 {step}p
-rusage time
-meas tran decision find v(above) at={stop:.4f}n
-meas tran det_v avg v(det) from={average:.4f}n to={release:.4f}n
-meas tran rep_v avg v(rep) from={average:.4f}n to={release:.4f}n
-{measures_1}
-echo "reference 1 scale $&second above $&decision det $&det_v rep $&rep_v"
-.endc
-.end
-"""
-
-# every further run starts from the detector state that the references give at its scale,
-# so the comparator can be released within the first few periods
-BISECTION_DECK = """\
-trip bisection: detector and comparator on the tank waveform of tail code {code}
-{circuit}
+.param {parameters}
 .ic {states}
 .control
+* declared before the first run, so that destroy all keeps them
 let half = 0.5 * {vdd}
-let low = {low:.6f}
-let high = {high:.6f}
-let low_known = {low_known}
-let high_known = {high_known}
+let scale0 = {level:.6f}
+let scale1 = {level:.6f}
+let above0 = 0
+let above1 = 0
+{declarations}
+let low = 0
+let high = 0
+let low_known = 1
+let high_known = 1
 let span = {span:.6f}
 let bottom = {bottom:.6f}
 let top = {top:.6f}
 let trial = 0
 let probe = 0
 let count = 0
+
+* first reference, from the operating point of the search circuit, which .ic does not touch
+op
+{operating}
+destroy all
+{restarts}
+reset
+save v(above) v(det) v(rep) {saves}
+tran {step}p {end_0:.4f}n 0 {step}p
+meas tran decision find v(above) at={stop_0:.4f}n
+meas tran det_v avg v(det) from={average_0:.4f}n to={release_0:.4f}n
+meas tran rep_v avg v(rep) from={average_0:.4f}n to={release_0:.4f}n
+{captures_0}
+echo "reference 0 scale $&scale0 above $&decision det $&det_v rep $&rep_v"
+let above0 = decision
+
+* the second reference goes past the predicted trip, on the side that the first decision gives
+let scale1 = scale0 + (rep_v - det_v) / {gain:.6f}
+if above0 > half
+  if scale1 > scale0
+    let scale1 = scale0
+  end
+  let scale1 = scale1 - {gap:.6f}
+else
+  if scale1 < scale0
+    let scale1 = scale0
+  end
+  let scale1 = scale1 + {gap:.6f}
+end
+destroy all
+alterparam level=$&scale1
+alterparam capture={capture_1:.4f}
+alterparam release={release_1:.4f}
+{restarts}
+reset
+save v(above) v(det) v(rep) {saves}
+tran {step}p {end_1:.4f}n 0 {step}p
+meas tran decision find v(above) at={stop_1:.4f}n
+meas tran det_v avg v(det) from={average_1:.4f}n to={release_1:.4f}n
+meas tran rep_v avg v(rep) from={average_1:.4f}n to={release_1:.4f}n
+{captures_1}
+echo "reference 1 scale $&scale1 above $&decision det $&det_v rep $&rep_v"
+let above1 = decision
+destroy all
+
+* bracket of the references, with an end still to be tried where both decisions agree
+if above0 > half
+  if above1 > half
+    let high = scale0
+    if scale1 < scale0
+      let high = scale1
+    end
+    let low = high - span
+    if low < bottom
+      let low = bottom
+    end
+    let low_known = 0
+  else
+    let low = scale1
+    let high = scale0
+  end
+else
+  if above1 > half
+    let low = scale0
+    let high = scale1
+  else
+    let low = scale0
+    if scale1 > scale0
+      let low = scale1
+    end
+    let high = low + span
+    if high > top
+      let high = top
+    end
+    let high_known = 0
+  end
+end
+
+* bisection from the line through the two reference states
+{lines}
+alterparam capture={half_lead:.4f}
+alterparam release={lead:.4f}
 while count < {most}
   if high_known = 0
     let trial = 2
@@ -184,10 +232,9 @@ while count < {most}
   reset
   save v(above) v(det) v(rep)
   tran {step}p {end:.4f}n 0 {step}p
-  rusage time
   meas tran decision find v(above) at={stop:.4f}n
-  meas tran det_v avg v(det) from={average:.4f}n to={release:.4f}n
-  meas tran rep_v avg v(rep) from={average:.4f}n to={release:.4f}n
+  meas tran det_v avg v(det) from={average:.4f}n to={lead:.4f}n
+  meas tran rep_v avg v(rep) from={average:.4f}n to={lead:.4f}n
   echo "step $&count scale $&probe above $&decision det $&det_v rep $&rep_v"
   if decision > half
     if trial = 1
@@ -226,6 +273,7 @@ while count < {most}
   destroy all
 end
 echo "result $&low $&high $&low_known $&high_known"
+shell sh {root}/scripts/ngspice_cpu.sh
 .endc
 .end
 """
@@ -302,68 +350,50 @@ class Bench:
         swing = dense @ (fit_p - fit_n)
         amplitude = 0.5 * float(np.max(swing) - np.min(swing))
 
-        capture, lead = timing(2 * np.pi / omega * 1e9)
-
-        def circuit(level, clock):
-            return SEARCH_CIRCUIT.format(
-                header=self.header, netlist=self.netlist, vdd=self.vdd, vtarget=vtarget,
-                level=level, vbn=float(np.mean(vbn[inside])), wave_p=series(fit_p),
-                wave_n=series(fit_n), mean_p=fit_p[0], mean_n=fit_n[0], clock=clock)
-
-        # references
+        capture, second, lead = timing(2 * np.pi / omega * 1e9)
+        second_capture = capture - (RELEASE_NS - second)
         first = TARGET_V / amplitude
-        name = f"references_{code}"
-        clock = f"0 {{vdd}} {capture:.4f}n {{vdd}} {RELEASE_NS}n {{vdd}} {RELEASE_NS + 0.1}n 0"
-        measures = [[f"meas tran {tag}{k} find v({node}) at={capture:.4f}n"
-                     for k, node in enumerate(nodes)] for tag in "ab"]
-        log = self.ngspice(name, REFERENCE_DECK.format(
-            code=code, circuit=circuit(first, clock), vdd=self.vdd, level=first,
-            states=" ".join(f"v({node})" for node in nodes),
-            step=SEARCH_STEP_PS, stop=RELEASE_NS + DECIDE_NS, end=RELEASE_NS + DECIDE_NS + 0.05,
-            release=RELEASE_NS,
-            average=RELEASE_NS - 1.0,
-            measures_0="\n".join(measures[0]), measures_1="\n".join(measures[1]),
-            gain=DETECTOR_GAIN * amplitude, gap=REFERENCE_GAP_V / amplitude))
-        references = runs(log, "reference", name)
-        values = dict(re.findall(r"^([ab]\d+)\s*=\s*(\S+)", log, re.M))
-        if len(references) != 2 or len(values) != 2 * len(nodes):
-            raise RuntimeError(f"{name} stopped early, see {name}.log")
-        scales = [reference[0] for reference in references]
-        decisions = [self.decided(reference[1], name) for reference in references]
-        states = [np.array([float(values[f"{tag}{k}"]) for k in range(len(nodes))]) for tag in "ab"]
-
-        # bracket of the references, with an end still to be tried where both decisions agree
-        span = 2 * REFERENCE_GAP_V / amplitude
-        bottom, top = (v / amplitude for v in SEARCH_V)
-        if decisions[0] != decisions[1]:
-            low, high = scales[decisions.index(False)], scales[decisions.index(True)]
-            known = (1, 1)
-        elif decisions[0]:
-            high = min(scales)
-            low, known = max(high - span, bottom), (0, 1)
-        else:
-            low = max(scales)
-            high, known = min(low + span, top), (1, 0)
-
-        # bisection
-        slope = (states[1] - states[0]) / (scales[1] - scales[0])
-        base = states[0] - slope * scales[0]
-        name = f"bisection_{code}"
-        clock = f"0 {{vdd}} {lead:.4f}n {{vdd}} {lead + 0.1:.4f}n 0"
-        log = self.ngspice(name, BISECTION_DECK.format(
-            code=code, circuit=circuit(0.5 * (low + high), clock), vdd=self.vdd,
-            states="\n+ ".join(f"v({node})={{{b:.9g}{s:+.9g}*level}}"
-                               for node, b, s in zip(nodes, base, slope)),
-            low=low, high=high, low_known=known[0], high_known=known[1], span=span,
-            bottom=bottom, top=top, most=MOST_STEPS, resolution=RESOLUTION_V / amplitude,
-            step=SEARCH_STEP_PS, stop=lead + DECIDE_NS, end=lead + DECIDE_NS + 0.05, release=lead,
+        count = range(len(nodes))
+        circuit = SEARCH_CIRCUIT.format(
+            header=self.header, netlist=self.netlist, vdd=self.vdd, vtarget=vtarget,
+            level=first, capture=capture, release=RELEASE_NS, vbn=float(np.mean(vbn[inside])),
+            wave_p=series(fit_p), wave_n=series(fit_n), mean_p=fit_p[0], mean_n=fit_n[0])
+        name = f"search_{code}"
+        log = self.ngspice(name, SEARCH_DECK.format(
+            code=code, circuit=circuit, vdd=self.vdd, level=first, root=ROOT,
+            parameters="\n+ ".join(f"start{k}=0 slope{k}=0" for k in count),
+            states="\n+ ".join(f"v({node})={{start{k}+slope{k}*level}}"
+                               for k, node in zip(count, nodes)),
+            saves=" ".join(f"v({node})" for node in nodes),
+            declarations="\n".join(f"let first{k} = 0\nlet second{k} = 0" for k in count),
+            captures_0="\n".join(f"meas tran state{k} find v({node}) at={capture:.4f}n\n"
+                                 f"let first{k} = state{k}" for k, node in zip(count, nodes)),
+            captures_1="\n".join(f"meas tran state{k} find v({node}) at={second_capture:.4f}n\n"
+                                 f"let second{k} = state{k}" for k, node in zip(count, nodes)),
+            operating="\n".join(f"let first{k} = v({node})" for k, node in zip(count, nodes)),
+            restarts="\n".join(f"alterparam start{k}=$&first{k}" for k in count),
+            lines="\n".join(f"let second{k} = (second{k} - first{k}) / (scale1 - scale0)\n"
+                            f"let first{k} = first{k} - second{k} * scale0\n"
+                            f"alterparam start{k}=$&first{k}\n"
+                            f"alterparam slope{k}=$&second{k}" for k in count),
+            step=SEARCH_STEP_PS,
+            release_0=RELEASE_NS, stop_0=RELEASE_NS + DECIDE_NS,
+            end_0=RELEASE_NS + DECIDE_NS + 0.05, average_0=RELEASE_NS - 1.0,
+            capture_1=second_capture, release_1=second, stop_1=second + DECIDE_NS,
+            end_1=second + DECIDE_NS + 0.05, average_1=second - 1.0,
+            gain=DETECTOR_GAIN * amplitude, gap=REFERENCE_GAP_V / amplitude,
+            span=2 * REFERENCE_GAP_V / amplitude, bottom=SEARCH_V[0] / amplitude,
+            top=SEARCH_V[1] / amplitude, most=MOST_STEPS, resolution=RESOLUTION_V / amplitude,
+            half_lead=0.5 * lead, lead=lead, stop=lead + DECIDE_NS, end=lead + DECIDE_NS + 0.05,
             average=max(lead - 1.0, 0.0)))
+
+        references = runs(log, "reference", name)
         steps = runs(log, "step", name)
         result = re.findall(r"^result (\S+) (\S+) (\S+) (\S+)$", log, re.M)
-        if not steps or not result:
+        if len(references) != 2 or not steps or not result:
             raise RuntimeError(f"{name} stopped early, see {name}.log")
-        for step in steps:
-            self.decided(step[1], name)
+        for run in references + steps:
+            self.decided(run[1], name)
         low, high, low_known, high_known = (float(v) for v in result[0])
         if not (low_known and high_known):
             raise RuntimeError(f"the comparator did not flip between {SEARCH_V[0]} and "
@@ -379,16 +409,18 @@ class Bench:
 
 
 def timing(period):
-    """Capture time of the references and release time of the bisection runs, in ns."""
+    """Capture and release of the first reference, release of the second, and release of the
+    bisection runs, in ns."""
 
-    # the references read the detector a whole number of periods into the run, just before the
-    # release at 30 ns, and each bisection run starts from that phase and is released at the
-    # same phase, because the ripple on det moves the decision by about a millivolt
+    # the references read the detector a whole number of periods into the run, just before their
+    # release, and each bisection run starts from that phase and is released at the same phase,
+    # because the ripple on det moves the decision by about a millivolt
     capture = period * math.floor(RELEASE_NS / period)
     if RELEASE_NS - capture < 0.01:
         capture -= period
     offset = RELEASE_NS - capture
-    return capture, offset + period * math.ceil((LEAD_NS - offset) / period)
+    second = RELEASE_NS - period * round((RELEASE_NS - SECOND_NS) / period)
+    return capture, second, offset + period * math.ceil((LEAD_NS - offset) / period)
 
 
 def runs(log, kind, name):
