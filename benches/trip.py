@@ -30,9 +30,10 @@ SEARCH_V = (0.35, 0.95)
 
 # the first reference holds the comparator in reset until 30 ns, because det needs that long to
 # come within 0.2 mV of its final value at ss_hot. The second starts from the first one's state,
-# a few millivolts of det away, and settles in less. The comparator output crosses mid-rail
-# about 1 ns after the release at ss_hot, even a few tenths of a millivolt from the trip, and
-# holds until the logic reads it 15.6 ns later, so each run stops 2 ns after the release.
+# 10 to 20 mV of det away, and is released after 20 ns, which gives the same trip as 30 ns within
+# 0.1 mV (12 ns moves it by 0.7 mV). The comparator output crosses mid-rail about 1 ns after the
+# release at ss_hot, even a few tenths of a millivolt from the trip, and holds until the logic
+# reads it 15.6 ns later, so each run stops 2 ns after the release.
 RELEASE_NS = 30.0
 SECOND_NS = 20.0
 LEAD_NS = 0.5
