@@ -272,7 +272,8 @@ which are not built yet and stand in signoff/pending.
        run enables at 4 ns and stops 50 ns (function) or 110 ns (edges)
        after done, the edges search aims from the tank capacitance of each
        run, coverage runs its four sweeps side by side, a trip sample
-       bisects from interpolated detector states, and ``make check`` starts
+       bisects from interpolated detector states in one run, and
+       ``make check`` starts
        the five configurations at once. Each change is listed with its
        figures in the table below.
      - the README's CPU table and run time, from a clean-clone ``.ci/run``;
@@ -362,10 +363,14 @@ runs going.
      - 18.5 MHz/V
      - 18.2 MHz/V
      - the pin supply moves with vdd, as the bench supply did
-   * - trip, tt, seeds 1 to 5, 4.0 and 5.0 GHz
-     - 0.5976 to 0.6239 V, 35 CPU s a sample
-     - within 1.1 mV of before (trip_top within 1.2 mV); about 11 CPU s
-     - a 10 ps tank step and windows at the same times after the kick
+   * - trip, tt seeds 1 to 5 at 4.0 and 5.0 GHz, ss_hot and ff_cold seeds
+       1 to 3 at 4.0 GHz
+     - 0.5976 to 0.6321 V, about 35 CPU s a sample
+     - within 1.3 mV of before, trip_top within 1.7 mV (on the cells
+       before the buffered banks); about 10 CPU s a sample
+     - a KLU tank run at a 10 ps step with its windows at the same times
+       after the kick, and one search run whose bisection starts from
+       detector states interpolated between two settled references
    * - dac_step, detector, comparator, tail_noise
      - unchanged circuits and analyses
      - same figures
