@@ -43,19 +43,24 @@ demo: all
 pending:
 	@cat signoff/pending
 
-# every configuration starts at once, because each drawn cell's run mostly
-# waits on its startup bench; the logs stay apart and each verdict is printed
+# jewel_tank runs beside the drawn cells' configurations, which follow one
+# another, so the machine stays busy without more runs than cores slowing
+# each other down; each log is printed with its verdict once all have ended
 check: all test
 	@mkdir -p build/check
-	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/check/$$name.log 2>&1 & echo "$$! $$name"; \
+	@first=$$(echo $(CONFIGS) | tr ' ' '\n' | grep jewel_tank); \
+	rest=$$(echo $(CONFIGS) | tr ' ' '\n' | grep -v jewel_tank); \
+	for config in $$first; do \
+	  signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & echo "$$!"; \
 	done > build/check/jobs; \
+	( failed=0; for config in $$rest; do \
+	    signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 || failed=1; \
+	  done; exit $$failed ) & echo "$$!" >> build/check/jobs; \
 	failed=0; \
-	while read pid name; do \
-	  wait $$pid || failed=1; \
-	  echo "== signoff run signoff/$$name.toml"; cat build/check/$$name.log; \
-	done < build/check/jobs; \
+	for pid in $$(cat build/check/jobs); do wait $$pid || failed=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/check/$$(basename $$config .toml).log; \
+	done; \
 	exit $$failed
 
 # ngspice CPU of each bench in the last sign-off runs

@@ -1,8 +1,8 @@
 """coverage: oscillation frequency over band, capacitor code and tuning voltage at tail code 8.
 
-The four sweeps of band and tuning voltage run side by side, each stepping
-through the 16 capacitor codes, so the corner's run takes a quarter of the
-time of one sweep over all 64 points.
+Four sweeps, one for each band and tuning end, each step through the 16
+capacitor codes. They run one after another, because the sign-off already
+keeps every core busy and extra processes only slow each other down.
 """
 
 import os
@@ -12,7 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from jewel_tank import measure, post  # noqa: E402
-from jewel_tank.ngspice import run_decks  # noqa: E402
+from jewel_tank.ngspice import run_deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -28,14 +28,15 @@ coverage: band {band}, tuning {tune} V, every capacitor code at tail code 8
 .include {root}/benches/lib/harness.spice
 .include {root}/benches/lib/static_drive.spice
 
-* a 3 ps step keeps the numerical frequency error near 0.05 %
+* a 4 ps step keeps the numerical frequency error near 0.1 %, against 3 %
+* of margin at each end of the range
 .control
 save v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2)
 set wr_singlescale
 foreach code {codes}
   alterparam capcode=$code
   reset
-  tran 3p 10n 0 3p
+  tran 4p 10n 0 4p
   wrdata coverage_{band}_{{$code}}_{tune}.txt v(xdut.p1)-v(xdut.n1) v(xdut.p2)-v(xdut.n2)
   destroy all
 end
@@ -50,9 +51,9 @@ def main():
     fields = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
               "vdd": float(os.environ["SIGNOFF_VDD"]), "root": ROOT,
               "codes": " ".join(str(code) for code in post.COVERAGE_CODES)}
-    decks = {f"sweep_{band}_{tune}": SWEEP_DECK.format(band=band, tune=tune, **fields)
-             for band in post.COVERAGE_BANDS for tune in post.COVERAGE_TUNES}
-    run_decks(folder, decks)
+    for band in post.COVERAGE_BANDS:
+        for tune in post.COVERAGE_TUNES:
+            run_deck(folder, f"sweep_{band}_{tune}", SWEEP_DECK.format(band=band, tune=tune, **fields))
     for name, value in post.coverage(folder).items():
         print(f"{name} = {value:.6g}")
 

@@ -53,24 +53,14 @@ edges search: band {band}, capacitor code {capcode}, tuning {vtune:.4f} V, tail 
 * after static_drive, whose own default would win otherwise
 .param tailcode={tailcode}
 .control
-save v(xdut.p1) v(xdut.n1) i(vsupply)
-tran 3p 10n 0 3p
-meas tran supply_a avg i(vsupply) from=7n to=10n
-echo "supply_a = $&supply_a" > {name}_supply.txt
+save v(xdut.p1) v(xdut.n1)
+tran 4p 10n 0 4p
 set wr_singlescale
 wrdata {name}.txt v(xdut.p1)-v(xdut.n1)
 shell sh {root}/scripts/ngspice_cpu.sh
 .endc
 .end
 """
-
-
-def supply_current_a(path):
-    """Mean supply current that a search run wrote, as ngspice signs it (negative into the circuit)."""
-    words = path.read_text().split()
-    if len(words) != 3 or words[:2] != ["supply_a", "="]:
-        raise RuntimeError(f"{path}: no supply current")
-    return float(words[2])
 
 
 def tank_capacitance_f(frequency_ghz, band):
@@ -124,7 +114,6 @@ class Bench:
         self.target_ghz = float(os.environ["SIGNOFF_FGHZ"])
         self.band = 0 if self.target_ghz < 4.5 else 1
         self.runs = 0
-        self.supplies = {}
 
     def ngspice(self, name, text):
         return run_deck(self.folder, name, text)
@@ -135,17 +124,7 @@ class Bench:
         self.ngspice(name, SEARCH_DECK.format(
             band=self.band, capcode=capcode, vtune=vtune, tailcode=tailcode, vdd=self.vdd,
             name=name, header=self.header, netlist=self.netlist, root=ROOT))
-        self.supplies[capcode, round(vtune, 4), tailcode] = supply_current_a(self.folder / f"{name}_supply.txt")
         return post.settled_frequency_hz(self.folder / f"{name}.txt") / 1e9
-
-    def current_sensitivity_mhz_per_ma(self, capcode, vtune, frequency_ghz):
-        """Frequency change for one tail code step at the search point, per mA of supply current."""
-        stepped_ghz = self.frequency_ghz(capcode, vtune, tailcode=9)
-        point = (capcode, round(vtune, 4))
-        step_ma = (self.supplies[(*point, 9)] - self.supplies[(*point, 8)]) * -1e3
-        if step_ma <= 0:
-            raise RuntimeError(f"tail code 9 draws no more than code 8 ({step_ma:.4f} mA)")
-        return (stepped_ghz - frequency_ghz) * 1e3 / step_ma
 
     def search(self):
         """Code and tuning voltage aimed from the closest run's capacitance, regula falsi once bracketed.
@@ -201,13 +180,11 @@ def main():
     bench = Bench()
     capcode, vtune, frequency = bench.search()
     search_runs = bench.runs
-    sensitivity = bench.current_sensitivity_mhz_per_ma(capcode, vtune, frequency)
     figures = bench.calibrate(capcode, vtune)
     print(f"search_capcode = {capcode}")
     print(f"search_vtune_v = {vtune:.4f}")
     print(f"search_f_ghz = {frequency:.5f}")
     print(f"search_runs = {search_runs}")
-    print(f"current_sensitivity_mhz_per_ma = {sensitivity:.4g}")
     for name in ("amp_v", "purity_db", "done_ns", "f_ghz", "tailcode", "shortfall"):
         print(f"{name} = {figures[name]:.6g}")
 

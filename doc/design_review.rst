@@ -216,11 +216,13 @@ that hold each repair run in every sign-off run.
      - The gate lines that carry no code steps are filtered and the
        remaining devices sized for flicker noise (tail_dac).
      - project row tail_noise (tail_noise bench, every corner, at most
-       0.1 nA/sqrt(Hz)); the edges bench prints
-       ``current_sensitivity_mhz_per_ma`` from a code 8 and a code 9 run at
-       its search point. Sign-off run of 2026-12-22 (extracted core):
-       0.055 to 0.068 nA/sqrt(Hz) of tail noise, and -19 to -31 MHz per mA of
-       supply current at 5.0 GHz. The model bench combines the tail's noise
+       0.1 nA/sqrt(Hz)); the model bench prints
+       ``current_sensitivity_mhz_per_ma`` at its 5.0 GHz point at every
+       corner. Until the run-time changes the edges bench printed it too,
+       from a code 8 and a code 9 run at its search point. Sign-off run of
+       2026-12-22 (extracted core): 0.055 to 0.068 nA/sqrt(Hz) of tail
+       noise, and -19 to -31 MHz per mA of supply current at 5.0 GHz (edges
+       bench). The model bench combines the tail's noise
        with its own sensitivity at the calibrated point: its tail term is
        -128.9 to -140.9 dBc/Hz at 1 MHz in the sign-off run of commit
        ad2dd25.
@@ -271,11 +273,11 @@ which are not built yet and stand in signoff/pending.
        parallel fingers merged, the transient decks use KLU, a calibrated
        run enables at 4 ns and stops 50 ns (function) or 110 ns (edges)
        after done, the edges search aims from the tank capacitance of each
-       run, coverage runs its four sweeps side by side, a trip sample
-       bisects from interpolated detector states in one run, and
-       ``make check`` starts
-       the five configurations at once. Each change is listed with its
-       figures in the table below.
+       run at a 4 ps step and no longer makes its code 9 run, coverage runs
+       at a 4 ps step, a trip sample bisects from interpolated detector
+       states in one run, and ``make check`` runs jewel_tank beside the
+       drawn cells' configurations, which follow one another. Each change
+       is listed with its figures in the table below.
      - the README's CPU table and run time, from a clean-clone ``.ci/run``;
        ``make cpu-table`` collects ``cpu_s`` of every deck
        (scripts/ngspice_cpu.sh), because ngspice's rusage reports elapsed
@@ -345,12 +347,24 @@ runs going.
      - 7 search runs, capcode 9 at 0.675 V
      - 2 search runs, capcode 9 at 0.675 V; 0.629 V, 81.7 dB, 234.4 ns
      - same point
+   * - edges, tt, 4.0 and 5.0 GHz, search at 4 ps against 3 ps
+     - capcode 9 at 0.675 V, 0.629 V; capcode 4 at 0.530 V, 0.658 V
+     - capcode 9 at 0.680 V, 0.630 V, 81.3 dB; capcode 4 at 0.537 V,
+       0.659 V, 80.9 dB, without the code 9 run
+     - the step reads the frequency about 0.05% lower, so the search
+       settles at a slightly higher tuning voltage
    * - coverage, tt
      - 3.6802 to 5.3926 GHz, overlap 116.3 MHz, ratios 0.745 and 1.004;
        675 CPU s in one deck
-     - 3.6805 to 5.3930 GHz, overlap 116.6 MHz, ratios 0.745 and 1.005;
-       four decks of 135 to 151 CPU s side by side (ss_hot)
+     - 3.6805 to 5.3930 GHz, overlap 116.6 MHz, ratios 0.745 and 1.005
+       (3 ps step)
      - merged fingers
+   * - coverage, ss_hot, 3 ps against 4 ps step
+     - 3.5396 to 5.1681 GHz, overlap 106.0 MHz, ratios 0.654 and 0.994;
+       572 CPU s in four decks with eight runs going
+     - 3.5386 to 5.1650 GHz, overlap 105.9 MHz, ratios 0.654 and 0.994;
+       380 CPU s in four decks one after another, few runs going
+     - the step's numerical frequency error, 0.03 to 0.06% lower
    * - startup, tail_dac configuration, tt
      - 0.4475 and 0.3726 V (Magic's netlist)
      - 0.4474 and 0.3726 V, 27 and 30 CPU s (merged)
