@@ -57,36 +57,41 @@ cap_bank, varactor_pair and tail_dac).
 doc/datasheet.rst is the reference manual: ports, operating conditions, the
 calibration sequence, every row with its limit, worst figure, corner and
 source, and the plots made by `make datasheet`. The short table below comes
-from the `signoff run signoff/jewel_tank.toml` of commit ad2dd25, made by
-`.ci/run` in a fresh clone on 2026-12-22. The four drawn core cells
-(vco_core, cap_bank, varactor_pair and tail_dac) were simulated as extracted
-from their layouts, and the detector, comparator, output buffer and the kit's
-buffers as schematics, which the tool reports as "met on the schematic". The
-verdict was SIGNOFF OPEN, with one row missed and listed.
+from the `signoff run signoff/jewel_tank.toml` of commit 21f9baa, made by
+`.ci/run` in a fresh clone with an empty HOME on 2026-12-22. The four drawn
+core cells (vco_core, cap_bank, varactor_pair and tail_dac) were simulated as
+extracted from their layouts with their fingers merged, and the detector,
+comparator, output buffer and the kit's buffers as schematics, which the
+tool reports as "met on the schematic". The verdict was SIGNOFF OPEN, with
+36 of 37 items met and winding_ratio_low listed.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| coverage_low_end, coverage_high_end | 4.0 and 5.0 GHz reached | 3.879 and 5.169 GHz | ff_cold, ss_hot | extracted core |
-| coverage_no_gap | at least 0 MHz | 96.9 MHz | ss_cold | extracted core |
+| coverage_low_end, coverage_high_end | 4.0 and 5.0 GHz reached | 3.879 and 5.165 GHz | ff_cold, ss_hot | extracted core |
+| coverage_no_gap | at least 0 MHz | 97.2 MHz | ss_cold | extracted core |
 | amplitude (4.0 and 5.0 GHz) | 0.5 to 0.8 V | 0.588 V | ss_cold, 4.0 GHz | extracted core |
-| mode_purity | at least 30 dB | 79.3 dB | ff_cold, 5.0 GHz | extracted core |
+| mode_purity | at least 30 dB | 79.2 dB | ff_cold, 4.0 GHz | extracted core |
 | calibration | at most 500 ns | 234.4 ns | ss_cold | extracted core, logic in d_cosim |
 | phase_noise (estimate) | at most -103 dBc/Hz | -109.2 dBc/Hz | ss_cold | model |
-| power | at most 18 mW | 12.34 mW | tt, band 1, capcode 15 | extracted core |
-| model_agreement_low, _high | at most 1.5% | 0.90% and 0.38% | ss_cold, tt | model against extracted core |
-| function_tt, function | 0.5 to 0.8 V | 0.608 and 0.574 V | tt, ss_cold | extracted core |
-| startup | at least 0.1 V | 0.181 V | ss_hot, band 1 | extracted core |
+| power (every source into the IP) | at most 18 mW | 12.74 mW | tt, band 1, capcode 15 | extracted core |
+| model_agreement_low, _high | at most 1.5% | 0.92% and 0.33% | ss_cold, tt | model against extracted core |
+| function_tt, function | 0.5 to 0.8 V | 0.632 and 0.577 V | tt, ss_cold | extracted core |
+| startup | at least 0.1 V | 0.184 V | ss_hot, band 1 | extracted core |
 | fsm_bench, fsm_reset | 0 | 0 and 0 | | RTL in Icarus |
 | flow_routing, flow_setup, flow_hold | 0, at least 0 ns | 0, 3.20 ns, 0.095 ns | slow and fast | OpenROAD flow |
-| phase_noise_stretch, pushing (stretch) | -108 dBc/Hz, 40 MHz/V | -109.2 dBc/Hz, 29.6 MHz/V | ss_cold, ff_cold | model, extracted core |
+| phase_noise_stretch, pushing (stretch) | -108 dBc/Hz, 40 MHz/V | -109.2 dBc/Hz, 29.2 MHz/V | ss_cold, ff_cold | model, extracted core |
 
-The project's own rows from the two design reviews are all met except
-winding_ratio_low (0.653 at ss_hot against 0.9), which is listed in
-signoff/pending with its three recorded attempts. The four planted faults
-are caught: the logic without its confirming step by fsm_bench, the
-secondary bank's code pins reversed at the top level by model_agreement_high,
-a via left out of gm2's tail in vco_core by lvs, and tail_dac's base legs at
-half their units by the startup row.
+The project's own rows from the design reviews are all met except
+winding_ratio_low, 0.654 at ss_hot against 0.9 in the same run, which is out
+of reach for this architecture and listed in signoff/pending. In that run
+the row ended in error, because its out_of_reach entries named the three
+attempts in words where the tool wants record files; they now name the
+records doc/records/winding_ratio_low_*.rst, and no whole sign-off has run
+since. The four planted faults are caught: the logic without its confirming
+step by fsm_bench (1504 failures), the secondary bank's code pins reversed at
+the top level by model_agreement_high (3.7 to 5.0%), a via left out of gm2's
+tail in vco_core by lvs, and tail_dac's base legs at half their units by the
+startup row.
 
 The drawn cells pass their own configurations (signoff/CELL.toml) in the
 same `.ci/run`: zero DRC errors, an LVS match, and the startup row on the
@@ -95,23 +100,90 @@ extracted parasitic capacitance that the tool reports.
 
 | cell | area | wiring | startup, worst | verdict |
 |---|---|---|---|---|
-| vco_core | 1408 um2 | 235 fF | 0.201 V | SIGNOFF PASS |
-| cap_bank | 3197 um2 | 186 fF | 0.181 V | SIGNOFF PASS |
-| varactor_pair | 1397 um2 | 121 fF | 0.195 V | SIGNOFF PASS |
-| tail_dac | 98698 um2 | 6099 fF | 0.197 V | SIGNOFF PASS |
+| vco_core | 1408 um2 | 235 fF | 0.203 V | SIGNOFF PASS |
+| cap_bank | 3443 um2 | 207 fF | 0.184 V | SIGNOFF PASS |
+| varactor_pair | 1397 um2 | 121 fF | 0.197 V | SIGNOFF PASS |
+| tail_dac | 98698 um2 | 6099 fF | 0.200 V | SIGNOFF PASS |
 
 ## Run time
 
-One whole-circuit run on the extracted core (400 ns, the calibration logic
-in d_cosim, 8 ps maximum step) takes 210 CPU seconds, against the plan's
-budget of 2 CPU minutes and 173 s on the schematic. That is the ngspice user
-time of the function deck at tt, band 1, capcode 8, run alone from a
-`signoff sim` folder of the same commit. The whole `.ci/run` of commit ad2dd25 took about
-65 minutes on 8 cores (07:19 to 08:24 by the clock), of which the spec check
-of jewel_tank took 3185 s, against an aim of 30 minutes. The edges rows (24
-whole-circuit runs with their searches) and the trip rows (180 samples of
-about 27 CPU seconds) take most of it. The model bench takes about 2.6 CPU
-minutes a corner and the flow about 80 s.
+The sign-off is budgeted in CPU time with eight runs at once, because
+`signoff run` keeps eight runs going, and a run among seven others costs
+about 1.3 times its CPU alone here. `make check` runs jewel_tank beside the
+four drawn cells' configurations, which follow one another, so about 16
+runs share the eight cores at first instead of about 50. Every deck ends with
+scripts/ngspice_cpu.sh, which prints `cpu_s`, the CPU time of its own ngspice
+process, because ngspice's `rusage` reports elapsed time in this build.
+`make cpu-table` sums it per bench from build/signoff.
+
+The time comes out of the runs, and every row, corner, sample count and
+limit is as before:
+
+- The four drawn cells are simulated from Magic's netlist with the parallel
+  fingers merged (scripts/merge_fingers.py, `make extracted`): fingers of one
+  model and size on the same gate, bulk and diffusion pair become one device
+  with their summed width, nf and junctions, so each tail DAC leg is one
+  device a terminal set. The kit's mismatch scales as 1/sqrt(W·L) of the
+  device, so a merged leg draws the mismatch of its whole unit count, which
+  is the spread of its fingers' mean. The cells' own configurations simulate
+  the same merged netlists, and their LVS still reads the layout.
+- Every transient deck uses KLU (the .noise decks do not, because KLU
+  breaks .noise).
+- A calibrated run enables at 4 ns, half a clock ahead of the first edge as
+  before, so done still comes 234.4 ns after enable. The function bench stops
+  at 284 ns and reads its figures over the last 40 ns. The edges bench stops
+  at 344 ns and reads the last 100 ns, which its spectrum needs.
+- The edges search aims each run from the tank capacitance of the last one,
+  so it needs two or three 10 ns runs where the bisection took three to
+  seven, and it runs at a 4 ps step. The current sensitivity that its code 9
+  run printed is printed by the model bench at every corner.
+- Coverage and the edges search run at a 4 ps step, whose numerical
+  frequency error is about 0.1% against 0.05% at 3 ps and the 3% of margin
+  at each end of the range.
+- A trip sample runs its tank at a 10 ps step and then one search run, whose
+  bisection starts from detector states interpolated between two settled
+  reference runs, about 10 CPU s where it took about 35.
+
+Each change was run at one corner before and after, and doc/design_review.rst
+(Sign-off run time and the next stage) lists both figures.
+
+The whole `.ci/run` of commit 21f9baa, in a fresh clone with an empty HOME on
+8 cores, took 1972 s (32.9 minutes), against the aim of 30 minutes and the
+178 minutes of the revision before these changes. The spec check of
+jewel_tank took 1845 s and its faults 95 s, and the drawn cells'
+configurations ran in turn beside it in about 14 minutes. The run time is
+still about 10% over the aim and stands in signoff/pending. The table is the
+`make cpu-table` of that run (ngspice CPU with eight to sixteen runs going).
+The faults' runs are not in it, and nor are Python, the sign-off tool,
+Magic, Netgen, OpenROAD and Icarus.
+
+| configuration | bench | runs | CPU s | CPU s a run, mean | largest |
+|---|---|---|---|---|---|
+| cap_bank | startup | 8 | 398 | 50 | 57 |
+| jewel_tank | comparator | 4 | 35 | 9 | 10 |
+| jewel_tank | coverage | 4 | 1806 | 452 | 480 |
+| jewel_tank | dac_step | 4 | 82 | 20 | 21 |
+| jewel_tank | detector | 4 | 187 | 47 | 49 |
+| jewel_tank | edges | 24 | 4696 | 196 | 234 |
+| jewel_tank | flow | 1 | no ngspice run | | |
+| jewel_tank | fsm | 1 | no ngspice run | | |
+| jewel_tank | function | 20 | 2656 | 133 | 174 |
+| jewel_tank | model | 4 | 378 | 94 | 96 |
+| jewel_tank | pushing | 5 | 93 | 19 | 20 |
+| jewel_tank | startup | 12 | 492 | 41 | 50 |
+| jewel_tank | tail_noise | 4 | 3 | 1 | 1 |
+| jewel_tank | trip | 180 | 1771 | 10 | 16 |
+| tail_dac | startup | 8 | 440 | 55 | 61 |
+| varactor_pair | startup | 8 | 393 | 49 | 54 |
+| vco_core | startup | 8 | 514 | 64 | 68 |
+| all | | 299 | 13942 | | |
+
+The run before it, of commit 3eb4c5a with coverage and the edges search at a
+3 ps step, coverage's sweeps side by side, the edges bench's code 9 run and
+all five configurations started at once, took 1986 s and 14071 CPU s. The
+machine is busy throughout either way, so the wall time follows the total
+CPU. One whole-circuit run costs 112 to 174 CPU s among seven or more others,
+within the plan's 3 minutes.
 
 ## Ports
 
