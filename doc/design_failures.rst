@@ -309,3 +309,40 @@ Reset and disable merged in one condition
    register set, which the asynchronous reset and a low en both load. The
    stock flow's default reader refuses that constant, so the flow reads the
    logic through its slang front end.
+
+Sign-off benches
+----------------
+
+Pushing read from a pin supply that stayed put
+   Once the pins and iref took their own bench supply (vpins), the pushing
+   bench read 2.2 MHz/V at tt against 18.5 before, because it stepped vsupply
+   and vbench but not vpins, so the bank gates no longer moved with the
+   supply. Fix: the bench steps vpins too (18.2 MHz/V at tt, ``signoff sim
+   signoff/jewel_tank.toml pushing --corner tt``, extracted core).
+
+CPU time read from ngspice's rusage
+   ``rusage time`` printed 420 to 510 s for startup runs whose process took
+   about 60 CPU s, with some 40 runs sharing the cores: in this build it
+   reports elapsed time. Fix: every deck ends with scripts/ngspice_cpu.sh,
+   which reads its own ngspice process's CPU time from /proc.
+
+Mode purity on a 40 ns window
+   The function bench's shorter window of 40 ns gives 25 MHz bins, too coarse
+   to resolve the carrier from the other mode within the measurement's
+   bands, and the measurement refused it. Fix: the function bench no longer
+   prints purity; the edges bench reads it over its 100 ns window, as the
+   mode_purity row asks.
+
+winding_ratio_low's out_of_reach as sentences
+   In both clean-clone runs of this revision the row ended in error ("there
+   is no file ..."), because its out_of_reach entries described the three
+   attempts in words where the tool wants the records' files. Fix: the
+   records doc/records/winding_ratio_low_*.rst, which the row now names. No
+   whole sign-off has run since.
+
+Five configurations at once
+   Starting all five sign-off configurations together put about 50 runs on
+   the eight cores, and each run took more CPU (startup runs of the cells 60
+   CPU s against about 45). Running the four cells in turn beside jewel_tank
+   changed the whole ``.ci/run`` only from 1986 to 1972 s, because the machine
+   is busy throughout either way.
