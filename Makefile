@@ -37,8 +37,13 @@ sim: all
 signoff: all
 	signoff run $(CONFIG)
 
+# both bands at the function deck's own point, capcode 8 and 0.9 V; every row
+# of that bench is judged there too, so only the two runs' figures are shown
 demo: all
-	signoff sim $(CONFIG) function --corner tt --at band=0,1 --out build/signoff/demo
+	@mkdir -p build/signoff
+	@signoff sim $(CONFIG) function --corner tt --at band=0,1 --at capcode=8 --at vtune=0.9 \
+	  --out build/signoff/demo > build/signoff/demo.log 2>&1; status=$$?; \
+	grep '^function ' build/signoff/demo.log || cat build/signoff/demo.log; exit $$status
 
 pending:
 	@cat signoff/pending

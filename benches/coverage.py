@@ -27,6 +27,7 @@ coverage: band {band}, tuning {tune} V, every capacitor code at tail code 8
 .include {root}/benches/lib/divider_load.spice
 .include {root}/benches/lib/harness.spice
 .include {root}/benches/lib/static_drive.spice
+.include {root}/benches/lib/dac_lines.spice
 
 * a 4 ps step keeps the numerical frequency error near 0.1 %, against 3 %
 * of margin at each end of the range

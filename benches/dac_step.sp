@@ -10,23 +10,20 @@ vsupply vdd 0 {vdd}
 iref vdd iref dc 20u
 
 * code 0, 15, 7, 8, 4 in the high band, then code 0 in the low band, then off
-vt0 t0_src 0 pwl(0 0 100n 0 100.1n {vdd} 300n {vdd} 300.1n 0)
-vt1 t1_src 0 pwl(0 0 100n 0 100.1n {vdd} 300n {vdd} 300.1n 0)
-vt2 t2_src 0 pwl(0 0 100n 0 100.1n {vdd} 300n {vdd} 300.1n 0 400n 0 400.1n {vdd} 500n {vdd} 500.1n 0)
-vt3 t3_src 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0 300n 0 300.1n {vdd} 400n {vdd} 400.1n 0)
-vband band_src 0 pwl(0 {vdd} 500n {vdd} 500.1n 0)
-von on_src 0 pwl(0 {vdd} 600n {vdd} 600.1n 0)
-
-* kit buffers, as after the fsm
-xbt0 t0_src 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2
-xbt1 t1_src 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
-xbt2 t2_src 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
-xbt3 t3_src 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
-xbband band_src 0 0 vdd vdd band sky130_fd_sc_hd__buf_2
-xbon on_src 0 0 vdd vdd osc_on sky130_fd_sc_hd__buf_2
+vt0 t0_drive 0 pwl(0 0 100n 0 100.1n {vdd} 300n {vdd} 300.1n 0)
+vt1 t1_drive 0 pwl(0 0 100n 0 100.1n {vdd} 300n {vdd} 300.1n 0)
+vt2 t2_drive 0 pwl(0 0 100n 0 100.1n {vdd} 300n {vdd} 300.1n 0 400n 0 400.1n {vdd} 500n {vdd} 500.1n 0)
+vt3 t3_drive 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0 300n 0 300.1n {vdd} 400n {vdd} 400.1n 0)
+vband band 0 pwl(0 {vdd} 500n {vdd} 500.1n 0)
+vosc_on osc_on_drive 0 pwl(0 {vdd} 600n {vdd} 600.1n 0)
 
 * capcode 4, so the low band's extra leg is on
-xdut vdd 0 iref osc_on band t0 t1 t2 t3 tail1 tail2 vbn vdd 0 tail_dac
+vc2 c2 0 {vdd}
+vc3 c3 0 0
+
+.include $ROOT/benches/lib/dac_lines.spice
+xdut vdd 0 iref base1 base2 extra1 code1_0 code1_1 code1_2 code1_3 code2_0 code2_1 code2_2 code2_3
++ bypass bypass_n tail1 tail2 vbn tail_dac
 
 * six units on vbn for the detector's sinks
 xvbnload bleed vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32

@@ -36,8 +36,8 @@ VARACTOR_F = 85e-15
 VARACTOR_MIDDLE_V = 0.57
 VARACTOR_WIDTH_V = 0.35
 
-# done at 238 ns, then the 100 ns that the spectrum reads
-STOP_NS = 344
+# done at 282.6 ns, then the 100 ns that the spectrum reads
+STOP_NS = 388.25
 
 SEARCH_DECK = """\
 edges search: band {band}, capacitor code {capcode}, tuning {vtune:.4f} V, tail code {tailcode}
@@ -50,6 +50,7 @@ edges search: band {band}, capacitor code {capcode}, tuning {vtune:.4f} V, tail 
 .include {root}/benches/lib/divider_load.spice
 .include {root}/benches/lib/harness.spice
 .include {root}/benches/lib/static_drive.spice
+.include {root}/benches/lib/dac_lines.spice
 * after static_drive, whose own default would win otherwise
 .param tailcode={tailcode}
 .control

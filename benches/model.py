@@ -113,16 +113,18 @@ rtarget_source vtarget_ref vtarget 200
 vband band 0 {{band * vdd}}
 vc2 c2 0 {{vdd * (floor(capcode / 4) - 2 * floor(capcode / 8))}}
 vc3 c3 0 {{vdd * floor(capcode / 8)}}
-vosc_on osc_on 0 {{vdd}}
-vt0 t0 0 {{vdd * (tailcode - 2 * floor(tailcode / 2))}}
-vt1 t1 0 {{vdd * (floor(tailcode / 2) - 2 * floor(tailcode / 4))}}
-vt2 t2 0 {{vdd * (floor(tailcode / 4) - 2 * floor(tailcode / 8))}}
-vt3 t3 0 {{vdd * floor(tailcode / 8)}}
+vosc_on osc_on_drive 0 {{vdd}}
+vt0 t0_drive 0 {{vdd * (tailcode - 2 * floor(tailcode / 2))}}
+vt1 t1_drive 0 {{vdd * (floor(tailcode / 2) - 2 * floor(tailcode / 4))}}
+vt2 t2_drive 0 {{vdd * (floor(tailcode / 4) - 2 * floor(tailcode / 8))}}
+vt3 t3_drive 0 {{vdd * floor(tailcode / 8)}}
+.include {root}/benches/lib/dac_lines.spice
 vclock clk 0 0
 xcore p1 n1 p2 n2 core_tail1 core_tail2 band vdd 0 vco_core
 vtail1 core_tail1 tail1 0
 vtail2 core_tail2 tail2 0
-xdac vdd 0 iref osc_on band t0 t1 t2 t3 tail1 tail2 vbn c2 c3 tail_dac
+xdac vdd 0 iref base1 base2 extra1 code1_0 code1_1 code1_2 code1_3 code2_0 code2_1 code2_2 code2_3
++ bypass bypass_n tail1 tail2 vbn tail_dac
 xdetector vdd 0 p1 n1 vbias vtarget vbn det rep peak_detector
 xcomparator vdd 0 clk det rep above strongarm
 xbuffer vdd 0 p1 n1 vbn outp outn output_buffer
@@ -179,12 +181,14 @@ DAC_DRIVE = """\
 vband band 0 {{band * vdd}}
 vc2 c2 0 {{vdd * (floor(capcode / 4) - 2 * floor(capcode / 8))}}
 vc3 c3 0 {{vdd * floor(capcode / 8)}}
-vosc_on osc_on 0 {{vdd}}
-vt0 t0 0 {{vdd * (tailcode - 2 * floor(tailcode / 2))}}
-vt1 t1 0 {{vdd * (floor(tailcode / 2) - 2 * floor(tailcode / 4))}}
-vt2 t2 0 {{vdd * (floor(tailcode / 4) - 2 * floor(tailcode / 8))}}
-vt3 t3 0 {{vdd * floor(tailcode / 8)}}
-xdac vdd 0 iref osc_on band t0 t1 t2 t3 tail1 tail2 vbn c2 c3 tail_dac
+vosc_on osc_on_drive 0 {{vdd}}
+vt0 t0_drive 0 {{vdd * (tailcode - 2 * floor(tailcode / 2))}}
+vt1 t1_drive 0 {{vdd * (floor(tailcode / 2) - 2 * floor(tailcode / 4))}}
+vt2 t2_drive 0 {{vdd * (floor(tailcode / 4) - 2 * floor(tailcode / 8))}}
+vt3 t3_drive 0 {{vdd * floor(tailcode / 8)}}
+.include {root}/benches/lib/dac_lines.spice
+xdac vdd 0 iref base1 base2 extra1 code1_0 code1_1 code1_2 code1_3 code2_0 code2_1 code2_2 code2_3
++ bypass bypass_n tail1 tail2 vbn tail_dac
 vhold hold 0 {hold}
 vsense1 hold tail1 0
 vsense2 hold tail2 0
@@ -272,6 +276,7 @@ model transistor run: band {band}, capacitor code {capcode}, tuning {tune:.4f} V
 .include {root}/benches/lib/divider_load.spice
 .include {root}/benches/lib/harness.spice
 .include {root}/benches/lib/static_drive.spice
+.include {root}/benches/lib/dac_lines.spice
 * after static_drive, whose own default would win otherwise
 .param tailcode={tailcode}
 .option klu

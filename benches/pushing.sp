@@ -6,6 +6,7 @@ pushing: frequency change with the supply near 5.0 GHz, tail code 8
 .include $ROOT/benches/lib/divider_load.spice
 .include $ROOT/benches/lib/harness.spice
 .include $ROOT/benches/lib/static_drive.spice
+.include $ROOT/benches/lib/dac_lines.spice
 
 * supply and logic pins move, the references stay
 .control

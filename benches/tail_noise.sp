@@ -11,24 +11,21 @@ vsupply vdd 0 {vdd}
 * noise input only, the reference itself is taken as noiseless
 iref vdd iref dc 20u ac 1
 
-* logic levels through the drive of a small gate
-von on_drive 0 {vdd}
-ron on_drive osc_on 1k
-vband band_drive 0 {band*vdd}
-rband band_drive band 1k
-vcode code_drive 0 0
-rt0 code_drive t0 1k
-rt1 code_drive t1 1k
-rt2 code_drive t2 1k
-rt3 code_drive t3 1k
+* logic levels, decoded into the dac's lines as the logic does, long after osc_on rose
+vosc_on osc_on_drive 0 {vdd}
+vband band 0 {band*vdd}
+vt0 t0_drive 0 0
+vt1 t1_drive 0 0
+vt2 t2_drive 0 0
+vt3 t3_drive 0 0
 
 * capcode 8 by default, so the low band's extra leg is on
-vc2 c2_drive 0 {vdd*(floor(capcode/4)-2*floor(capcode/8))}
-vc3 c3_drive 0 {vdd*floor(capcode/8)}
-rc2 c2_drive c2 1k
-rc3 c3_drive c3 1k
+vc2 c2 0 {vdd*(floor(capcode/4)-2*floor(capcode/8))}
+vc3 c3 0 {vdd*floor(capcode/8)}
 
-xdut vdd 0 iref osc_on band t0 t1 t2 t3 tail1 tail2 vbn c2 c3 tail_dac
+.include $ROOT/benches/lib/dac_lines.spice
+xdut vdd 0 iref base1 base2 extra1 code1_0 code1_1 code1_2 code1_3 code2_0 code2_1 code2_2 code2_3
++ bypass bypass_n tail1 tail2 vbn tail_dac
 
 * tails held at 0.75 V, current sensed as 1 V per A
 vhold hold 0 0.75

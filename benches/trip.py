@@ -64,6 +64,7 @@ vt0 t0_drive 0 pwl(0 0 {step}n 0 {step_end}n {{vdd}})
 vt1 t1_drive 0 0
 vt2 t2_drive 0 0
 vt3 t3_drive 0 0
+.include {root}/benches/lib/dac_lines.spice
 * kick of about 0.3 V, so both codes settle within the run
 ikick xdut.p1 xdut.n1 pulse(0 5m 0.5n 20p 20p 60p 1)
 .control

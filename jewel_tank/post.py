@@ -24,7 +24,7 @@ SPECTRUM_WINDOW_S = 100e-9
 CORE_NODES = ("p1", "n1", "p2", "n2", "tail1", "tail2")
 
 FUNCTION_VECTORS = CORE_NODES + (
-    "en", "done", "shortfall", "t0", "t1", "t2", "t3", "supply_power", "source_power", "vdd", "band")
+    "en", "done", "shortfall", "code1_0", "code1_1", "code1_2", "code1_3", "supply_power", "source_power", "vdd", "band")
 COVERAGE_BANDS = (0, 1)
 COVERAGE_CODES = range(16)
 COVERAGE_TUNES = ("0.3", "1.5")
@@ -76,7 +76,7 @@ def calibrated(data, window_s, purity=False):
     window = time[keep][-1] - time[keep][0]
     power, supply_power = (float(np.trapezoid(data[name][keep], time[keep])) / window
                            for name in ("source_power", "supply_power"))
-    code = sum(2 ** bit for bit in range(4) if data[f"t{bit}"][-1] > supply / 2)
+    code = sum(2 ** bit for bit in range(4) if data[f"code1_{bit}"][-1] > supply / 2)
     figures = {
         "amp_v": measure.peak_differential_v(time, tank, start, stop),
         "f_ghz": frequency / 1e9,

@@ -9,7 +9,7 @@ DOC_PYTHON ?= build/venv/bin/python
 
 # the named runs behind the plots, made afresh each time; signoff sim exits 1
 # when a row misses, which is still a finished run. The function run goes on
-# to 344 ns, as the edges bench's does, so the spectrum reads 100 ns
+# to 388.25 ns, as the edges bench's does, so the spectrum reads 100 ns
 datasheet: all
 	rm -rf $(DATASHEET_RUNS)
 	mkdir -p $(DATASHEET_RUNS)
@@ -25,7 +25,7 @@ $(DATASHEET_RUNS)/coverage_%.log:
 	mv $@.part $@
 
 $(DATASHEET_RUNS)/function_tt.log:
-	signoff sim $(CONFIG) function --corner tt --at band=0 --at stop_ns=344 --out $(DATASHEET_RUNS)/function_tt > $@.part || grep -q '^row .*, missed' $@.part
+	signoff sim $(CONFIG) function --corner tt --at band=0 --at stop_ns=388.25 --out $(DATASHEET_RUNS)/function_tt > $@.part || grep -q '^row .*, missed' $@.part
 	mv $@.part $@
 
 $(DATASHEET_RUNS)/model_tt.log:

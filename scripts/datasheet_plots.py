@@ -66,11 +66,11 @@ def frequency_against_code(runs, output):
 
 
 def calibration_trace(runs, output):
-    folder = only(runs / "function_tt", "spec/function/tt_band_0.0_stop_ns_344.0")
+    folder = only(runs / "function_tt", "spec/function/tt_band_0.0_stop_ns_388.25")
     data = measure.read_wrdata(folder / "function.txt", post.FUNCTION_VECTORS, single_scale=True)
     time = data["time"] * 1e9
     supply = float(np.median(data["vdd"]))
-    code = sum((data[f"t{bit}"] > supply / 2).astype(int) * 2 ** bit for bit in range(4))
+    code = sum((data[f"code1_{bit}"] > supply / 2).astype(int) * 2 ** bit for bit in range(4))
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 4.4), sharex=True)
     upper.plot(time, data["p1"] - data["n1"], linewidth=0.3, color="C0")
     upper.set_ylabel("v(p1) - v(n1) (V)")

@@ -108,7 +108,7 @@ def calibrated_run(supply_w=10e-3, pins_w=0.4e-3, code=5):
     data["done"] = np.where(time > 238e-9, supply, 0.0)
     data["shortfall"] = np.zeros_like(time)
     for bit in range(4):
-        data[f"t{bit}"] = np.full_like(time, supply if code >> bit & 1 else 0.0)
+        data[f"code1_{bit}"] = np.full_like(time, supply if code >> bit & 1 else 0.0)
     data["p1"] = supply + sine(time, 0.3, 4.8e9)
     data["n1"] = supply - sine(time, 0.3, 4.8e9)
     # power steps up after done, so only the window's share counts
