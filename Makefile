@@ -48,9 +48,9 @@ demo: all
 pending:
 	@cat signoff/pending
 
-# jewel_tank runs beside the drawn cells' configurations, which follow one
-# another, so the machine stays busy without more runs than cores slowing
-# each other down; each log is printed with its verdict once all have ended
+# jewel_tank runs beside the drawn cells' configurations and the demo, which
+# follow one another, so the machine stays busy without more runs than cores
+# slowing each other down; each log is printed once all have ended
 check: all test
 	@mkdir -p build/check
 	@first=$$(echo $(CONFIGS) | tr ' ' '\n' | grep jewel_tank); \
@@ -60,12 +60,15 @@ check: all test
 	done > build/check/jobs; \
 	( failed=0; for config in $$rest; do \
 	    signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 || failed=1; \
-	  done; exit $$failed ) & echo "$$!" >> build/check/jobs; \
+	  done; \
+	  $(MAKE) --no-print-directory demo > build/check/demo.log 2>&1 || failed=1; \
+	  exit $$failed ) & echo "$$!" >> build/check/jobs; \
 	failed=0; \
 	for pid in $$(cat build/check/jobs); do wait $$pid || failed=1; done; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; cat build/check/$$(basename $$config .toml).log; \
 	done; \
+	echo "== make demo"; cat build/check/demo.log; \
 	exit $$failed
 
 # ngspice CPU of each bench in the last sign-off runs
