@@ -15,4 +15,4 @@ fsm-cosim: $(RTL_DIR)/calibration_fsm_cosim.vvp
 	@mkdir -p $(FSM_COSIM_DIR)
 	sed 's|\$$ROOT|$(CURDIR)|g' benches/fsm_cosim.sp > $(FSM_COSIM_DIR)/fsm_cosim.sp
 	cd $(FSM_COSIM_DIR) && ngspice -b -o fsm_cosim.log fsm_cosim.sp
-	@grep -E '^[a-z_]+ = ' $(FSM_COSIM_DIR)/fsm_cosim.log
+	@grep -E '^[a-z][a-z0-9_]* = ' $(FSM_COSIM_DIR)/fsm_cosim.log

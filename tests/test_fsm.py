@@ -1,4 +1,5 @@
 import importlib.util
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -64,3 +65,44 @@ def test_case_tables_cover_every_answer():
         above = [code for code, amplitude in enumerate(amplitudes) if amplitude > target]
         answers.add(above[0] if above else "shortfall")
     assert answers == set(range(16)) | {"shortfall"}
+
+
+# decode vectors of the self-checking testbench
+
+VECTOR_HEADER = "# band c2 c3 osc_on tailcode base1 base2 extra1 code1 code2 bypass bypass_n"
+
+
+@pytest.fixture(scope="module")
+def vector_lines(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("fsm_vectors")
+    image = folder / "calibration_fsm_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "calibration_fsm_tb", "-o", str(image),
+                    str(ROOT / fsm.DESIGN), str(ROOT / "verif" / "calibration_fsm_tb.sv")],
+                   check=True)
+    path = folder / "vectors.txt"
+    run = subprocess.run(["vvp", "-n", str(image), f"+tables1={CASE_TABLES}", f"+vectors={path}"],
+                         cwd=folder, capture_output=True, text=True, check=True)
+    assert fsm.final_count(run.stdout, "failures") == 0
+    return path.read_text().splitlines()
+
+
+def test_vectors_begin_with_their_header(vector_lines):
+    assert vector_lines[0] == VECTOR_HEADER
+
+
+def test_vectors_follow_the_decode(vector_lines):
+    settings = set()
+    for line in vector_lines[1:]:
+        band, c2, c3, osc_on, tailcode, base1, base2, extra1, code1, code2, bypass, bypass_n = (
+            int(word) for word in line.split())
+        assert base1 == osc_on
+        assert base2 == osc_on & band
+        assert extra1 == osc_on & (1 - band) & (c2 | c3)
+        assert code1 == (tailcode if osc_on else 0)
+        assert code2 == (tailcode if osc_on and band else 0)
+        assert bypass_n == 1 - bypass
+        assert bypass or osc_on
+        settings.add((band, c2, c3, osc_on, bypass))
+    assert settings == {(band, c2, c3, osc_on, bypass)
+                        for band in (0, 1) for c2 in (0, 1) for c3 in (0, 1)
+                        for osc_on, bypass in ((0, 1), (1, 1), (1, 0))}

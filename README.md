@@ -202,9 +202,26 @@ within the plan's 3 minutes.
 | above | out | 1 when the detected amplitude exceeds the target |
 | outp, outn | out | buffer outputs into the divider |
 
-The calibration logic (rtl/calibration_fsm.sv) has inputs clk, rst_n, en and
-above, and outputs osc_on, tailcode[3:0], done and shortfall. It drives the
-analog blocks through sky130_fd_sc_hd__buf_2.
+The calibration logic (rtl/calibration_fsm.sv) has the ports below and drives
+the analog blocks through sky130_fd_sc_hd__buf_2.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 32 MHz clock |
+| rst_n | in | reset, asserted asynchronously and left on the second rising edge of clk after rst_n rises |
+| en | in | 1 starts a calibration, from the clk domain |
+| above | in | comparator decision, read on the rising edge of clk |
+| band, c2, c3 | in | band pin and capacitor code bits 2 and 3, asynchronous, each through a two-flop synchronizer |
+| osc_on, tailcode[3:0] | out | oscillator on, and the tail code under trial or found |
+| done, shortfall | out | search finished, and code 15 still short of the target |
+| base1, base2 | out | base legs of tail1 (on with osc_on) and tail2 (on in the high band) |
+| extra1 | out | the low band's extra leg on tail1, on from capcode 4 up |
+| code1[3:0], code2[3:0] | out | code legs of tail1 and tail2, tail2's in the high band only |
+| bypass, bypass_n | out | base-line bypass, closed at 1 (bypass_n at 0) while osc_on is low and for 16 clock cycles after osc_on rises or base2 or extra1 changes |
+
+A band or capacitor code change must lead en by three clock cycles. The bypass
+hold is a count of clk, so clk must run while osc_on is high and for 16 cycles
+after en rises and after any band or capacitor code change.
 
 The band and code pins are logic levels of vdd. The link's own driver sets
 its gate, so a band pin 0.1 V below vdd no longer lets the link conduct
