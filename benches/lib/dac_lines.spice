@@ -20,16 +20,20 @@ aline_code2_1 [line_base2 line_t1] line_code2_1 lines_and
 aline_code2_2 [line_base2 line_t2] line_code2_2 lines_and
 aline_code2_3 [line_base2 line_t3] line_code2_3 lines_and
 
-* the logic's hold of 16 cycles of the 32 MHz clock, as 500 ns delays; at an operating point
-* a delay is a wire, so the bypass starts open where osc_on starts high
-aline_on_late line_on line_on_late lines_hold
-aline_base2_late line_base2 line_base2_late lines_hold
-aline_extra1_late line_extra1 line_extra1_late lines_hold
-.model lines_hold d_buffer rise_delay=500n fall_delay=500n
-aline_base2_same [line_base2 line_base2_late] line_base2_same lines_xnor
-aline_extra1_same [line_extra1 line_extra1_late] line_extra1_same lines_xnor
-.model lines_xnor d_xnor rise_delay=1p fall_delay=1p
-aline_bypass_n [line_on line_on_late line_base2_same line_extra1_same] line_bypass_n lines_and
+* the logic's hold of 16 cycles of the 32 MHz clock: the bypass stays closed while
+* osc_on is low and until 500 ns after the last change of base2 or extra1, because
+* the inertial delay drops a pending release whenever another change comes first;
+* at an operating point nothing has moved, so the bypass starts open where osc_on is high
+aline_base2_shadow line_base2 line_base2_shadow lines_shadow
+aline_extra1_shadow line_extra1 line_extra1_shadow lines_shadow
+.model lines_shadow d_buffer rise_delay=10p fall_delay=10p
+aline_base2_moved [line_base2 line_base2_shadow] line_base2_moved lines_xor
+aline_extra1_moved [line_extra1 line_extra1_shadow] line_extra1_moved lines_xor
+.model lines_xor d_xor rise_delay=1p fall_delay=1p
+aline_moved [line_base2_moved line_extra1_moved ~line_on] line_moved lines_or
+aline_held line_moved line_held lines_hold
+.model lines_hold d_buffer rise_delay=1p fall_delay=500n inertial_delay=true
+aline_bypass_n [line_on ~line_held] line_bypass_n lines_and
 aline_bypass line_bypass_n line_bypass lines_not
 .model lines_not d_inverter rise_delay=1p fall_delay=1p
 
