@@ -13,6 +13,7 @@ startup: base current alone, weakest tank, 100 ns after the kick
 .include $ROOT/spice/transformer.spice
 .include $ROOT/benches/lib/divider_load.spice
 .include $ROOT/benches/lib/harness.spice
+.include $ROOT/benches/lib/dac_lines.spice
 
 * tail code 0, oscillator on before the kick
 vosc_on osc_on_drive 0 pwl(0 0 1n 0 1.1n {vdd})

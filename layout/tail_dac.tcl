@@ -40,41 +40,38 @@ set device_cells {
     sw_b2     nfet_01v8 {w 4 l 0.15 nf 8}
     sw_b3     nfet_01v8 {w 4 l 0.15 nf 16}
     single    nfet_01v8 {w 4 l 0.5 nf 1}
-    clear     nfet_01v8 {w 2 l 0.15 nf 1}
     bypass_n  nfet_01v8 {w 10 l 0.15 nf 2}
     bypass_p  pfet_01v8 {w 10 l 0.15 nf 2}
     pdiode    pfet_01v8 {w 5 l 1 nf 8}
     plocal    pfet_01v8 {w 5 l 1 nf 20}
     cpgate    pfet_01v8 {w 10 l 10 nf 5}
     cbase     nfet_01v8 {w 10 l 10 nf 5}
-    chold     nfet_01v8 {w 20 l 12.5 nf 2}
 }
 
 # rows of devices: instance, cell, gate, even stripes, odd stripes, ring
 set switch_rows {
     {
-        Msw1base sw_base on1 d1base tail1 vss
-        Msw1low sw_low low1 d1low tail1 vss
-        Msw1b0 sw_b0 s1_0 d1b0 tail1 vss
-        Msw1b1 sw_b1 s1_1 d1b1 tail1 vss
-        Msw1b2 sw_b2 s1_2 d1b2 tail1 vss
-        Msw1b3 sw_b3 s1_3 d1b3 tail1 vss
+        Msw1base sw_base base1_gate d1base tail1 vss
+        Msw1low sw_low extra1_gate d1low tail1 vss
+        Msw1b0 sw_b0 code1_0_gate d1b0 tail1 vss
+        Msw1b1 sw_b1 code1_1_gate d1b1 tail1 vss
+        Msw1b2 sw_b2 code1_2_gate d1b2 tail1 vss
+        Msw1b3 sw_b3 code1_3_gate d1b3 tail1 vss
     }
     {
-        Msw2base sw_base high d2base tail2 vss
-        Msw2b0 sw_b0 s2_0 d2b0 tail2 vss
-        Msw2b1 sw_b1 s2_1 d2b1 tail2 vss
-        Msw2b2 sw_b2 s2_2 d2b2 tail2 vss
-        Msw2b3 sw_b3 s2_3 d2b3 tail2 vss
+        Msw2base sw_base base2_gate d2base tail2 vss
+        Msw2b0 sw_b0 code2_0_gate d2b0 tail2 vss
+        Msw2b1 sw_b1 code2_1_gate d2b1 tail2 vss
+        Msw2b2 sw_b2 code2_2_gate d2b2 tail2 vss
+        Msw2b3 sw_b3 code2_3_gate d2b3 tail2 vss
     }
 }
 set bias_rows {
     {
         Miref single vbn vss iref vss
         Mfeed single vbn vss pdiode vss
-        Mbypass_n bypass_n settle vgd vbase vss
-        Mbypass_p bypass_p quiet vgd vbase vgd
-        Mclear clear osc_off vss on1_late vss
+        Mbypass_n bypass_n bypass_gate vgd vbase vss
+        Mbypass_p bypass_p bypass_n_gate vgd vbase vgd
     }
     {
         Mplocal_a plocal pgate vdd vgl vdd
@@ -103,11 +100,6 @@ set bias_rows {
         Mcbase_c cbase vbase vss vss vss
         Mcbase_d cbase vbase vss vss vss
     }
-    {
-        Mchold_on1 chold on1_late vss vss vss
-        Mchold_high chold high_late vss vss vss
-        Mchold_low1 chold low1_late vss vss vss
-    }
 }
 
 # resistors: chain of straight segments, first end, last end
@@ -117,37 +109,33 @@ set resistor_chains {
     Riso   riso   1 vbn iref
     Rpgate rseg   2 pdiode pgate
     Rbase  rseg  10 vgd vbase
-    Rhold_on1 rseg 6 on1 on1_late
-    Rhold_high rseg 6 high high_late
-    Rhold_low1 rseg 6 low1 low1_late
 }
 
-# kit logic in one row: instance, cell, pins in label order
+# one kit buffer a line, in one row: instance, cell, pins in label order
+# the two bypass lines switch in opposite directions, so their bus lines are kept apart
 set logic_row {
-    xon1 buf_4 {A osc_on X on1}
-    xlow1 and3b_2 {A_N band B osc_on C code_high X low1}
-    xhigh and2_4 {A band B osc_on X high}
-    xcode_high or2_1 {A c2 B c3 X code_high}
     tap tapvpwrvgnd_1 {}
-    xs1_0 and2_1 {A t0 B osc_on X s1_0}
-    xs2_0 and2_1 {A t0 B high X s2_0}
-    xs1_1 and2_1 {A t1 B osc_on X s1_1}
-    xs2_1 and2_1 {A t1 B high X s2_1}
+    xbase1 buf_4 {A base1 X base1_gate}
+    xextra1 buf_2 {A extra1 X extra1_gate}
+    xcode1_0 buf_1 {A code1_0 X code1_0_gate}
+    xcode1_1 buf_1 {A code1_1 X code1_1_gate}
+    xcode1_2 buf_2 {A code1_2 X code1_2_gate}
+    xcode1_3 buf_4 {A code1_3 X code1_3_gate}
     tap tapvpwrvgnd_1 {}
-    xs1_2 and2_2 {A t2 B osc_on X s1_2}
-    xs2_2 and2_2 {A t2 B high X s2_2}
-    xs1_3 and2_4 {A t3 B osc_on X s1_3}
-    xs2_3 and2_4 {A t3 B high X s2_3}
-    tap tapvpwrvgnd_1 {}
-    xoff inv_1 {A osc_on Y osc_off}
-    xsame_high xnor2_1 {A high B high_late Y same_high}
-    xsame_low1 xnor2_1 {A low1 B low1_late Y same_low1}
-    xsettle nand4_1 {A on1 B on1_late C same_high D same_low1 Y settle}
-    xquiet and4_1 {A on1 B on1_late C same_high D same_low1 X quiet}
+    xbypass buf_1 {A bypass X bypass_gate}
+    xbase2 buf_4 {A base2 X base2_gate}
+    xcode2_0 buf_1 {A code2_0 X code2_0_gate}
+    xcode2_1 buf_1 {A code2_1 X code2_1_gate}
+    xcode2_2 buf_2 {A code2_2 X code2_2_gate}
+    xcode2_3 buf_4 {A code2_3 X code2_3_gate}
+    xbypass_n buf_1 {A bypass_n X bypass_n_gate}
     tap tapvpwrvgnd_1 {}
 }
 
-set ports {vdd vss iref osc_on band t0 t1 t2 t3 tail1 tail2 vbn c2 c3}
+set ports {
+    vdd vss iref base1 base2 extra1 code1_0 code1_1 code1_2 code1_3
+    code2_0 code2_1 code2_2 code2_3 bypass bypass_n tail1 tail2 vbn
+}
 set bus_pitch 0.8
 set trunk_pitch 1.2
 set trunk_width 0.6
@@ -274,6 +262,24 @@ proc transistor {instance name x y gate even odd ring} {
     return [expr {$x + $rx2 + 3.8}]
 }
 
+# analog nets, then the rails, then the switch gate lines, so a rail line separates
+# the logic edges from the mirror's nets
+proc bus_order {nets} {
+    set analog {}
+    set rails {}
+    set switched {}
+    foreach net [lsort $nets] {
+        if {$net in {vdd vss}} {
+            lappend rails $net
+        } elseif {[string match *_gate $net]} {
+            lappend switched $net
+        } else {
+            lappend analog $net
+        }
+    }
+    return [concat $analog $rails $switched]
+}
+
 # drops of one row down to their bus lines
 proc bus {bottom} {
     global drops bus_pitch
@@ -282,7 +288,7 @@ proc bus {bottom} {
         set net [lindex $item 0]
         if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
     }
-    set nets [lsort $nets]
+    set nets [bus_order $nets]
     set lines {}
     set y [expr {$bottom + 0.6}]
     foreach net $nets {
@@ -577,7 +583,7 @@ foreach {instance type pins} $logic_row {
 set logic_right $x
 set lines_of_logic {}
 set line_y [expr {$bus_bottom + 0.6}]
-foreach net [lsort $bus_nets] {
+foreach net $bus_nets {
     dict set lines_of_logic $net $line_y
     set line_y [expr {$line_y + $bus_pitch}]
 }
@@ -603,7 +609,9 @@ foreach {net rail_y} [list vss $base vdd [expr {$base + 2.72}]] {
 }
 set right [expr {max($right, $logic_right)}]
 set y [expr {$base + 2.72 + $row_gap + 1.0}]
-set y [device_rows $bias_rows $y]
+set y [device_rows [lrange $bias_rows 0 0] $y]
+set gate_right $right
+set y [device_rows [lrange $bias_rows 1 end] $y]
 
 # resistor segments in a row, chained by metal2 jumpers at alternate ends
 set bus_nets {}
@@ -661,9 +669,19 @@ foreach item $lines {
     if {[lsearch -exact $trunk_nets $net] < 0} {lappend trunk_nets $net}
 }
 set trunk_nets [lsort $trunk_nets]
+
+# switch gate lines take their trunks just past the switch, logic and bypass rows,
+# because the full width of the cell put about 50 fF of wiring on each of them
 set x [expr {$right + 3.0}]
+set gate_x [expr {$gate_right + 3.0}]
 foreach net $trunk_nets {
-    set trunk($net) $x
+    if {[string match *_gate $net]} {
+        set trunk($net) $gate_x
+        set gate_x [expr {$gate_x + $trunk_pitch}]
+    } else {
+        set trunk($net) $x
+        set x [expr {$x + $trunk_pitch}]
+    }
     set low 1e9
     set high -1e9
     foreach item $lines {
@@ -672,9 +690,9 @@ foreach net $trunk_nets {
         set low [expr {min($low, $ly)}]
         set high [expr {max($high, $ly)}]
     }
-    rect metal4 [expr {$x - $trunk_width / 2.0}] [expr {$low - 0.3}] [expr {$x + $trunk_width / 2.0}] [expr {$high + 0.3}]
+    set tx $trunk($net)
+    rect metal4 [expr {$tx - $trunk_width / 2.0}] [expr {$low - 0.3}] [expr {$tx + $trunk_width / 2.0}] [expr {$high + 0.3}]
     set trunk_top($net) [expr {$high + 0.3}]
-    set x [expr {$x + $trunk_pitch}]
 }
 set seen {}
 foreach item $lines {

@@ -1,5 +1,6 @@
 * jewel-tank, dual-band transformer-coupled lc vco
-.subckt jewel_tank vdd vss vtune band c0 c1 c2 c3 t0 t1 t2 t3 osc_on iref vbias vtarget clk above outp outn
+.subckt jewel_tank vdd vss vtune band c0 c1 c2 c3 base1 base2 extra1 code1_0 code1_1 code1_2 code1_3
++ code2_0 code2_1 code2_2 code2_3 bypass bypass_n iref vbias vtarget clk above outp outn
 
 * resonator
 xtransformer p1 n1 vdd p2 n2 vdd transformer
@@ -10,7 +11,8 @@ xvaractor2 p2 n2 vtune vbias vss varactor_pair
 
 * gm1 and gm2 with their tails
 xcore p1 n1 p2 n2 tail1 tail2 band vdd vss vco_core
-xdac vdd vss iref osc_on band t0 t1 t2 t3 tail1 tail2 vbn c2 c3 tail_dac
+xdac vdd vss iref base1 base2 extra1 code1_0 code1_1 code1_2 code1_3 code2_0 code2_1 code2_2 code2_3
++ bypass bypass_n tail1 tail2 vbn tail_dac
 
 * amplitude detection
 xdetector vdd vss p1 n1 vbias vtarget vbn det rep peak_detector

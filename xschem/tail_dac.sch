@@ -7,17 +7,22 @@ E {}
 C {iopin.sym} -600 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -160 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -120 0 0 {name=p3 lab=iref}
-C {ipin.sym} -600 -80 0 0 {name=p4 lab=osc_on}
-C {ipin.sym} -600 -40 0 0 {name=p5 lab=band}
-C {ipin.sym} -600 0 0 0 {name=p6 lab=t0}
-C {ipin.sym} -600 40 0 0 {name=p7 lab=t1}
-C {ipin.sym} -600 80 0 0 {name=p8 lab=t2}
-C {ipin.sym} -600 120 0 0 {name=p9 lab=t3}
-C {ipin.sym} -600 280 0 0 {name=p13 lab=c2}
-C {ipin.sym} -600 320 0 0 {name=p14 lab=c3}
-C {opin.sym} -600 160 0 0 {name=p10 lab=tail1}
-C {opin.sym} -600 200 0 0 {name=p11 lab=tail2}
-C {opin.sym} -600 240 0 0 {name=p12 lab=vbn}
+C {ipin.sym} -600 -80 0 0 {name=p4 lab=base1}
+C {ipin.sym} -600 -40 0 0 {name=p5 lab=base2}
+C {ipin.sym} -600 0 0 0 {name=p6 lab=extra1}
+C {ipin.sym} -600 40 0 0 {name=p7 lab=code1_0}
+C {ipin.sym} -600 80 0 0 {name=p8 lab=code1_1}
+C {ipin.sym} -600 120 0 0 {name=p9 lab=code1_2}
+C {ipin.sym} -600 160 0 0 {name=p10 lab=code1_3}
+C {ipin.sym} -600 200 0 0 {name=p11 lab=code2_0}
+C {ipin.sym} -600 240 0 0 {name=p12 lab=code2_1}
+C {ipin.sym} -600 280 0 0 {name=p13 lab=code2_2}
+C {ipin.sym} -600 320 0 0 {name=p14 lab=code2_3}
+C {ipin.sym} -600 360 0 0 {name=p15 lab=bypass}
+C {ipin.sym} -600 400 0 0 {name=p16 lab=bypass_n}
+C {opin.sym} -600 440 0 0 {name=p17 lab=tail1}
+C {opin.sym} -600 480 0 0 {name=p18 lab=tail2}
+C {opin.sym} -600 520 0 0 {name=p19 lab=vbn}
 T {reference and pmos mirror} -300 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} -200 -450 0 0 {name=Riso W=1.41 L=19.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -200 -480 0 1 {name=l1 lab=iref}
@@ -93,79 +98,20 @@ T {base line bypass} 1600 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -520 0 0 {name=Mbypass_n L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -550 0 1 {name=l46 lab=vgd}
 C {lab_pin.sym} 1720 -490 0 1 {name=l47 lab=vbase}
-C {lab_pin.sym} 1680 -520 0 0 {name=l48 lab=settle}
+C {lab_pin.sym} 1680 -520 0 0 {name=l48 lab=bypass_gate}
 C {lab_pin.sym} 1720 -520 0 1 {name=l49 lab=vss}
 T {ties vbase to its diode while base legs switch, then opens} 1760 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -350 0 0 {name=Mbypass_p L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -380 0 1 {name=l50 lab=vgd}
 C {lab_pin.sym} 1720 -320 0 1 {name=l51 lab=vbase}
-C {lab_pin.sym} 1680 -350 0 0 {name=l52 lab=quiet}
+C {lab_pin.sym} 1680 -350 0 0 {name=l52 lab=bypass_n_gate}
 C {lab_pin.sym} 1720 -350 0 1 {name=l53 lab=vgd}
 T {well on vgd, so it still conducts at ss_cold} 1760 -360 0 0 0.2 0.2 {}
-T {hold the bypass about 0.5 us after osc_on rises and after any change of high or low1} 1600 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 -150 0 0 {name=Rhold_on1 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1700 -180 0 1 {name=l54 lab=on1}
-C {lab_pin.sym} 1700 -120 0 1 {name=l55 lab=on1_late}
-C {lab_pin.sym} 1680 -150 0 0 {name=l56 lab=vss}
-T {300 kohm} 1740 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 20 0 0 {name=Mchold_on1 L=12.5 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 -10 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 1720 50 0 1 {name=l58 lab=vss}
-C {lab_pin.sym} 1680 20 0 0 {name=l59 lab=on1_late}
-C {lab_pin.sym} 1720 20 0 1 {name=l60 lab=vss}
-T {about 3.5 pf} 1760 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 -150 0 0 {name=Rhold_high W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2200 -180 0 1 {name=l61 lab=high}
-C {lab_pin.sym} 2200 -120 0 1 {name=l62 lab=high_late}
-C {lab_pin.sym} 2180 -150 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 20 0 0 {name=Mchold_high L=12.5 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 -10 0 1 {name=l64 lab=vss}
-C {lab_pin.sym} 2220 50 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 2180 20 0 0 {name=l66 lab=high_late}
-C {lab_pin.sym} 2220 20 0 1 {name=l67 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2700 -150 0 0 {name=Rhold_low1 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2700 -180 0 1 {name=l68 lab=low1}
-C {lab_pin.sym} 2700 -120 0 1 {name=l69 lab=low1_late}
-C {lab_pin.sym} 2680 -150 0 0 {name=l70 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 20 0 0 {name=Mchold_low1 L=12.5 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 -10 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 2720 50 0 1 {name=l72 lab=vss}
-C {lab_pin.sym} 2680 20 0 0 {name=l73 lab=low1_late}
-C {lab_pin.sym} 2720 20 0 1 {name=l74 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=Mclear L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 170 0 1 {name=l75 lab=on1_late}
-C {lab_pin.sym} 1720 230 0 1 {name=l76 lab=vss}
-C {lab_pin.sym} 1680 200 0 0 {name=l77 lab=osc_off}
-C {lab_pin.sym} 1720 200 0 1 {name=l78 lab=vss}
-T {clears on1_late as osc_on falls, so a short off pulse still restarts the hold} 1760 190 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1950 300 0 0 {name=xoff VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1910 300 0 0 {name=l79 lab=osc_on}
-C {lab_pin.sym} 1990 300 0 1 {name=l80 lab=osc_off}
-C {sky130_stdcells/xnor2_1.sym} 2200 300 0 0 {name=xsame_high VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2140 280 0 0 {name=l81 lab=high}
-C {lab_pin.sym} 2140 320 0 0 {name=l82 lab=high_late}
-C {lab_pin.sym} 2260 300 0 1 {name=l83 lab=same_high}
-C {sky130_stdcells/xnor2_1.sym} 2450 300 0 0 {name=xsame_low1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2390 280 0 0 {name=l84 lab=low1}
-C {lab_pin.sym} 2390 320 0 0 {name=l85 lab=low1_late}
-C {lab_pin.sym} 2510 300 0 1 {name=l86 lab=same_low1}
-C {sky130_stdcells/nand4_1.sym} 2200 500 0 0 {name=xsettle VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2140 440 0 0 {name=l87 lab=on1}
-C {lab_pin.sym} 2140 480 0 0 {name=l88 lab=on1_late}
-C {lab_pin.sym} 2140 520 0 0 {name=l89 lab=same_high}
-C {lab_pin.sym} 2140 560 0 0 {name=l90 lab=same_low1}
-C {lab_pin.sym} 2260 500 0 1 {name=l91 lab=settle}
-C {sky130_stdcells/and4_1.sym} 2450 500 0 0 {name=xquiet VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2390 440 0 0 {name=l92 lab=on1}
-C {lab_pin.sym} 2390 480 0 0 {name=l93 lab=on1_late}
-C {lab_pin.sym} 2390 520 0 0 {name=l94 lab=same_high}
-C {lab_pin.sym} 2390 560 0 0 {name=l95 lab=same_low1}
-C {lab_pin.sym} 2510 500 0 1 {name=l96 lab=quiet}
 T {tail1 legs} -300 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 220 0 0 {name=Msw1base L=0.15 W=66 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 190 0 1 {name=l97 lab=tail1}
 C {lab_pin.sym} -180 250 0 1 {name=l98 lab=d1base}
-C {lab_pin.sym} -220 220 0 0 {name=l99 lab=on1}
+C {lab_pin.sym} -220 220 0 0 {name=l99 lab=base1_gate}
 C {lab_pin.sym} -180 220 0 1 {name=l100 lab=vss}
 T {1 um of 0.15 switch per unit, about 21 mV at a 0.3 V tail at ss_cold} -140 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 340 0 0 {name=M1base L=1 W=264 nf=66 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -177,7 +123,7 @@ T {66 units on the filtered base line, unit 4/1 has twice the area and half the 
 C {sky130_fd_pr/nfet_01v8.sym} 100 220 0 0 {name=Msw1low L=0.15 W=30 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 190 0 1 {name=l105 lab=tail1}
 C {lab_pin.sym} 120 250 0 1 {name=l106 lab=d1low}
-C {lab_pin.sym} 80 220 0 0 {name=l107 lab=low1}
+C {lab_pin.sym} 80 220 0 0 {name=l107 lab=extra1_gate}
 C {lab_pin.sym} 120 220 0 1 {name=l108 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 340 0 0 {name=M1low L=1 W=120 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 310 0 1 {name=l109 lab=d1low}
@@ -188,7 +134,7 @@ T {30 units on the base line, gm1 alone drives the low band} 160 330 0 0 0.2 0.2
 C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=Msw1b0 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 190 0 1 {name=l113 lab=tail1}
 C {lab_pin.sym} 420 250 0 1 {name=l114 lab=d1b0}
-C {lab_pin.sym} 380 220 0 0 {name=l115 lab=s1_0}
+C {lab_pin.sym} 380 220 0 0 {name=l115 lab=code1_0_gate}
 C {lab_pin.sym} 420 220 0 1 {name=l116 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 340 0 0 {name=M1b0 L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 310 0 1 {name=l117 lab=d1b0}
@@ -199,7 +145,7 @@ T {8 units, a step of about 8% in amplitude, unit 4/1 as in every leg} 460 330 0
 C {sky130_fd_pr/nfet_01v8.sym} 700 220 0 0 {name=Msw1b1 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 190 0 1 {name=l121 lab=tail1}
 C {lab_pin.sym} 720 250 0 1 {name=l122 lab=d1b1}
-C {lab_pin.sym} 680 220 0 0 {name=l123 lab=s1_1}
+C {lab_pin.sym} 680 220 0 0 {name=l123 lab=code1_1_gate}
 C {lab_pin.sym} 720 220 0 1 {name=l124 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 700 340 0 0 {name=M1b1 L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 310 0 1 {name=l125 lab=d1b1}
@@ -210,7 +156,7 @@ T {16 units} 760 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 220 0 0 {name=Msw1b2 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 190 0 1 {name=l129 lab=tail1}
 C {lab_pin.sym} 1020 250 0 1 {name=l130 lab=d1b2}
-C {lab_pin.sym} 980 220 0 0 {name=l131 lab=s1_2}
+C {lab_pin.sym} 980 220 0 0 {name=l131 lab=code1_2_gate}
 C {lab_pin.sym} 1020 220 0 1 {name=l132 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 340 0 0 {name=M1b2 L=1 W=128 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 310 0 1 {name=l133 lab=d1b2}
@@ -221,7 +167,7 @@ T {32 units} 1060 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 220 0 0 {name=Msw1b3 L=0.15 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 190 0 1 {name=l137 lab=tail1}
 C {lab_pin.sym} 1320 250 0 1 {name=l138 lab=d1b3}
-C {lab_pin.sym} 1280 220 0 0 {name=l139 lab=s1_3}
+C {lab_pin.sym} 1280 220 0 0 {name=l139 lab=code1_3_gate}
 C {lab_pin.sym} 1320 220 0 1 {name=l140 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 340 0 0 {name=M1b3 L=1 W=256 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 310 0 1 {name=l141 lab=d1b3}
@@ -233,7 +179,7 @@ T {tail2 legs} -300 460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 580 0 0 {name=Msw2base L=0.15 W=66 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 550 0 1 {name=l145 lab=tail2}
 C {lab_pin.sym} -180 610 0 1 {name=l146 lab=d2base}
-C {lab_pin.sym} -220 580 0 0 {name=l147 lab=high}
+C {lab_pin.sym} -220 580 0 0 {name=l147 lab=base2_gate}
 C {lab_pin.sym} -180 580 0 1 {name=l148 lab=vss}
 T {1 um of 0.15 switch per unit, about 21 mV at a 0.3 V tail at ss_cold} -140 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 700 0 0 {name=M2base L=1 W=264 nf=66 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -245,7 +191,7 @@ T {66 units on the filtered base line, unit 4/1 has twice the area and half the 
 C {sky130_fd_pr/nfet_01v8.sym} 100 580 0 0 {name=Msw2b0 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 550 0 1 {name=l153 lab=tail2}
 C {lab_pin.sym} 120 610 0 1 {name=l154 lab=d2b0}
-C {lab_pin.sym} 80 580 0 0 {name=l155 lab=s2_0}
+C {lab_pin.sym} 80 580 0 0 {name=l155 lab=code2_0_gate}
 C {lab_pin.sym} 120 580 0 1 {name=l156 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 700 0 0 {name=M2b0 L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 670 0 1 {name=l157 lab=d2b0}
@@ -256,7 +202,7 @@ T {8 units, a step of about 8% in amplitude, unit 4/1 as in every leg} 160 690 0
 C {sky130_fd_pr/nfet_01v8.sym} 400 580 0 0 {name=Msw2b1 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 550 0 1 {name=l161 lab=tail2}
 C {lab_pin.sym} 420 610 0 1 {name=l162 lab=d2b1}
-C {lab_pin.sym} 380 580 0 0 {name=l163 lab=s2_1}
+C {lab_pin.sym} 380 580 0 0 {name=l163 lab=code2_1_gate}
 C {lab_pin.sym} 420 580 0 1 {name=l164 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=M2b1 L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 670 0 1 {name=l165 lab=d2b1}
@@ -267,7 +213,7 @@ T {16 units} 460 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 580 0 0 {name=Msw2b2 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 550 0 1 {name=l169 lab=tail2}
 C {lab_pin.sym} 720 610 0 1 {name=l170 lab=d2b2}
-C {lab_pin.sym} 680 580 0 0 {name=l171 lab=s2_2}
+C {lab_pin.sym} 680 580 0 0 {name=l171 lab=code2_2_gate}
 C {lab_pin.sym} 720 580 0 1 {name=l172 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 700 700 0 0 {name=M2b2 L=1 W=128 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 670 0 1 {name=l173 lab=d2b2}
@@ -278,7 +224,7 @@ T {32 units} 760 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 580 0 0 {name=Msw2b3 L=0.15 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 550 0 1 {name=l177 lab=tail2}
 C {lab_pin.sym} 1020 610 0 1 {name=l178 lab=d2b3}
-C {lab_pin.sym} 980 580 0 0 {name=l179 lab=s2_3}
+C {lab_pin.sym} 980 580 0 0 {name=l179 lab=code2_3_gate}
 C {lab_pin.sym} 1020 580 0 1 {name=l180 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 700 0 0 {name=M2b3 L=1 W=256 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 670 0 1 {name=l181 lab=d2b3}
@@ -287,53 +233,56 @@ C {lab_pin.sym} 980 700 0 0 {name=l183 lab=vgl}
 C {lab_pin.sym} 1020 700 0 1 {name=l184 lab=vss}
 T {64 units} 1060 690 0 0 0.2 0.2 {}
 T {switch drive} -300 820 0 0 0.3 0.3 {}
-C {sky130_stdcells/buf_4.sym} -100 900 0 0 {name=xon1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -140 900 0 0 {name=l185 lab=osc_on}
-C {lab_pin.sym} -60 900 0 1 {name=l186 lab=on1}
-C {sky130_stdcells/and3b_2.sym} 150 900 0 0 {name=xlow1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 90 860 0 0 {name=l187 lab=band}
-C {lab_pin.sym} 90 900 0 0 {name=l188 lab=osc_on}
-C {lab_pin.sym} 90 940 0 0 {name=l189 lab=code_high}
-C {lab_pin.sym} 210 900 0 1 {name=l190 lab=low1}
-T {extra leg from capcode 4 only, so code 0 stays under the window at the top of the low band} 60 960 0 0 0.2 0.2 {}
-C {sky130_stdcells/and2_4.sym} 400 900 0 0 {name=xhigh VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 340 880 0 0 {name=l191 lab=band}
-C {lab_pin.sym} 340 920 0 0 {name=l192 lab=osc_on}
-C {lab_pin.sym} 460 900 0 1 {name=l193 lab=high}
-C {sky130_stdcells/or2_1.sym} 650 900 0 0 {name=xcode_high VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 590 880 0 0 {name=l194 lab=c2}
-C {lab_pin.sym} 590 920 0 0 {name=l195 lab=c3}
-C {lab_pin.sym} 710 900 0 1 {name=l196 lab=code_high}
-C {sky130_stdcells/and2_1.sym} -100 1050 0 0 {name=xs1_0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -160 1030 0 0 {name=l197 lab=t0}
-C {lab_pin.sym} -160 1070 0 0 {name=l198 lab=osc_on}
-C {lab_pin.sym} -40 1050 0 1 {name=l199 lab=s1_0}
-C {sky130_stdcells/and2_1.sym} -100 1200 0 0 {name=xs2_0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -160 1180 0 0 {name=l200 lab=t0}
-C {lab_pin.sym} -160 1220 0 0 {name=l201 lab=high}
-C {lab_pin.sym} -40 1200 0 1 {name=l202 lab=s2_0}
-C {sky130_stdcells/and2_1.sym} 150 1050 0 0 {name=xs1_1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 90 1030 0 0 {name=l203 lab=t1}
-C {lab_pin.sym} 90 1070 0 0 {name=l204 lab=osc_on}
-C {lab_pin.sym} 210 1050 0 1 {name=l205 lab=s1_1}
-C {sky130_stdcells/and2_1.sym} 150 1200 0 0 {name=xs2_1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 90 1180 0 0 {name=l206 lab=t1}
-C {lab_pin.sym} 90 1220 0 0 {name=l207 lab=high}
-C {lab_pin.sym} 210 1200 0 1 {name=l208 lab=s2_1}
-C {sky130_stdcells/and2_2.sym} 400 1050 0 0 {name=xs1_2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 340 1030 0 0 {name=l209 lab=t2}
-C {lab_pin.sym} 340 1070 0 0 {name=l210 lab=osc_on}
-C {lab_pin.sym} 460 1050 0 1 {name=l211 lab=s1_2}
-C {sky130_stdcells/and2_2.sym} 400 1200 0 0 {name=xs2_2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 340 1180 0 0 {name=l212 lab=t2}
-C {lab_pin.sym} 340 1220 0 0 {name=l213 lab=high}
-C {lab_pin.sym} 460 1200 0 1 {name=l214 lab=s2_2}
-C {sky130_stdcells/and2_4.sym} 650 1050 0 0 {name=xs1_3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 590 1030 0 0 {name=l215 lab=t3}
-C {lab_pin.sym} 590 1070 0 0 {name=l216 lab=osc_on}
-C {lab_pin.sym} 710 1050 0 1 {name=l217 lab=s1_3}
-C {sky130_stdcells/and2_4.sym} 650 1200 0 0 {name=xs2_3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 590 1180 0 0 {name=l218 lab=t3}
-C {lab_pin.sym} 590 1220 0 0 {name=l219 lab=high}
-C {lab_pin.sym} 710 1200 0 1 {name=l220 lab=s2_3}
-T {drive strength follows the switch width, so a leg is on within 2 ns of its code bit at ss_cold} -100 1290 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_4.sym} -100 900 0 0 {name=xbase1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -140 900 0 0 {name=l185 lab=base1}
+C {lab_pin.sym} -60 900 0 1 {name=l186 lab=base1_gate}
+T {buf_4, 66 um base switch, the largest gate} -140 930 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_4.sym} 400 900 0 0 {name=xbase2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 900 0 0 {name=l187 lab=base2}
+C {lab_pin.sym} 440 900 0 1 {name=l188 lab=base2_gate}
+T {buf_4, 66 um base switch, the largest gate} 360 930 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_2.sym} 900 900 0 0 {name=xextra1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 860 900 0 0 {name=l189 lab=extra1}
+C {lab_pin.sym} 940 900 0 1 {name=l190 lab=extra1_gate}
+T {buf_2, 30 um extra-leg switch} 860 930 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_1.sym} 1400 900 0 0 {name=xcode1_0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1360 900 0 0 {name=l191 lab=code1_0}
+C {lab_pin.sym} 1440 900 0 1 {name=l192 lab=code1_0_gate}
+T {buf_1, 8 um switch} 1360 930 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_1.sym} -100 1050 0 0 {name=xcode1_1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -140 1050 0 0 {name=l193 lab=code1_1}
+C {lab_pin.sym} -60 1050 0 1 {name=l194 lab=code1_1_gate}
+T {buf_1, 16 um switch} -140 1080 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_2.sym} 400 1050 0 0 {name=xcode1_2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 1050 0 0 {name=l195 lab=code1_2}
+C {lab_pin.sym} 440 1050 0 1 {name=l196 lab=code1_2_gate}
+T {buf_2, 32 um switch} 360 1080 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_4.sym} 900 1050 0 0 {name=xcode1_3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 860 1050 0 0 {name=l197 lab=code1_3}
+C {lab_pin.sym} 940 1050 0 1 {name=l198 lab=code1_3_gate}
+T {buf_4, 64 um switch} 860 1080 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_1.sym} 1400 1050 0 0 {name=xcode2_0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1360 1050 0 0 {name=l199 lab=code2_0}
+C {lab_pin.sym} 1440 1050 0 1 {name=l200 lab=code2_0_gate}
+T {buf_1, 8 um switch} 1360 1080 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_1.sym} -100 1200 0 0 {name=xcode2_1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -140 1200 0 0 {name=l201 lab=code2_1}
+C {lab_pin.sym} -60 1200 0 1 {name=l202 lab=code2_1_gate}
+T {buf_1, 16 um switch} -140 1230 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_2.sym} 400 1200 0 0 {name=xcode2_2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 1200 0 0 {name=l203 lab=code2_2}
+C {lab_pin.sym} 440 1200 0 1 {name=l204 lab=code2_2_gate}
+T {buf_2, 32 um switch} 360 1230 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_4.sym} 900 1200 0 0 {name=xcode2_3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 860 1200 0 0 {name=l205 lab=code2_3}
+C {lab_pin.sym} 940 1200 0 1 {name=l206 lab=code2_3_gate}
+T {buf_4, 64 um switch} 860 1230 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_1.sym} 1400 1200 0 0 {name=xbypass VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1360 1200 0 0 {name=l207 lab=bypass}
+C {lab_pin.sym} 1440 1200 0 1 {name=l208 lab=bypass_gate}
+T {buf_1, 20 um bypass gate} 1360 1230 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_1.sym} -100 1350 0 0 {name=xbypass_n VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -140 1350 0 0 {name=l209 lab=bypass_n}
+C {lab_pin.sym} -60 1350 0 1 {name=l210 lab=bypass_n_gate}
+T {buf_1, 20 um bypass gate} -140 1380 0 0 0.2 0.2 {}
+T {every switch gate within 10% of its rail 2 ns after its line at ss_cold, extracted} -100 1500 0 0 0.2 0.2 {}

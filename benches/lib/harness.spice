@@ -1,5 +1,5 @@
 * the whole analog top in its bench: supply, references, pins, load and start-up kick
-* expects .param vdd band capcode vtune kick_ns, and the nets osc_on_drive and t0_drive to t3_drive
+* expects .param vdd band capcode vtune kick_ns, and the tail dac's 13 line nets (base1 to bypass_n) driven at logic levels
 
 * trough reference of the detector clamps, where a higher vtarget gives a smaller swing
 * 0.75 V trips the loop near 0.6 V peak differential on the tank's own waveform (trip bench)
@@ -40,15 +40,9 @@ vclock_source clock_ref 0 pulse(0 {vdd} {clock_ns*1n} 100p 100p 15.525n 31.25n)
 rclock_source clock_ref clock 50
 xclock_buffer clock 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__buf_2
 
-* tail code and osc_on through kit buffers, as the calibration logic drives them
-xosc_on_buffer osc_on_drive 0 0 vdd vdd osc_on sky130_fd_sc_hd__buf_2
-xt0_buffer t0_drive 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2
-xt1_buffer t1_drive 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
-xt2_buffer t2_drive 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
-xt3_buffer t3_drive 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
-
 * device under test and the divider input it drives
-xdut vdd 0 vtune band c0 c1 c2 c3 t0 t1 t2 t3 osc_on iref vbias vtarget clk above outp outn jewel_tank
+xdut vdd 0 vtune band c0 c1 c2 c3 base1 base2 extra1 code1_0 code1_1 code1_2 code1_3
++ code2_0 code2_1 code2_2 code2_3 bypass bypass_n iref vbias vtarget clk above outp outn jewel_tank
 xdivider outp outn vdd_bench 0 divider_load
 
 * start-up kick of about 1 mV on the primary, standing in for the noise a transient lacks
