@@ -36,9 +36,9 @@ the primary drives the divider's input.
 
     iref, vbias, vtarget                       clk 32 MHz
           |                                         |
-    +-----v------+   tailcode, osc_on   +-----------v-----------+
-    | tail_dac   |<---------------------| calibration_fsm (SV)  |<-- en, rst_n
-    +--+------+--+                      +-----------^-----------+
+    +-----v------+  13 leg and bypass   +-----------v-----------+
+    | tail_dac   |<---------------------| calibration_fsm (SV)  |<-- en, rst_n,
+    +--+------+--+  lines               +-----------^-----------+    band, c2, c3
        |tail1 |tail2 (band)                         | above
     +--v------v--+  primary  +---------------+  +---+--------+
     | vco_core   |===========| peak_detector |->| strongarm  |
@@ -69,12 +69,17 @@ Ports
    * - c0 to c3
      - in
      - capacitor code of both windings, code 0 is the least capacitance
-   * - t0 to t3
+   * - base1, base2, extra1
      - in
-     - tail code, driven by the calibration logic
-   * - osc_on
+     - base legs of tail1 and tail2 and the low band's extra leg, driven by
+       the calibration logic
+   * - code1_0 to code1_3, code2_0 to code2_3
      - in
-     - 1 runs the tails, 0 stops the oscillator
+     - code legs of tail1 and tail2, driven by the calibration logic
+   * - bypass, bypass_n
+     - in
+     - base-line filter bypass, closed at 1 (bypass_n at 0), driven by the
+       calibration logic
    * - iref
      - in
      - 20 uA reference current into the DAC
@@ -108,7 +113,8 @@ The calibration logic (rtl/calibration_fsm.sv) has the following ports.
      - 32 MHz clock
    * - rst_n
      - in
-     - asynchronous reset, active low
+     - reset, active low, asserted asynchronously and released on the
+       second rising clock edge after rst_n rises
    * - en
      - in
      - starts a calibration when asserted, idles the oscillator when low;
@@ -116,18 +122,40 @@ The calibration logic (rtl/calibration_fsm.sv) has the following ports.
    * - above
      - in
      - comparator decision
+   * - band, c2, c3
+     - in
+     - band pin and capacitor code bits 2 and 3, asynchronous, each through
+       a two-flop synchronizer
    * - osc_on
      - out
      - oscillator enable
    * - tailcode[3:0]
      - out
-     - tail current code (t3 to t0)
+     - tail current code under trial or found
    * - done
      - out
      - asserted when the search has ended, held until en falls
    * - shortfall
      - out
      - asserted with done when code 15 does not reach the target
+   * - base1, base2
+     - out
+     - base leg of tail1 (with osc_on) and of tail2 (with osc_on in the
+       high band)
+   * - extra1
+     - out
+     - the low band's extra leg on tail1, with osc_on from capcode 4 up
+   * - code1[3:0], code2[3:0]
+     - out
+     - code legs of tail1, and of tail2 in the high band
+   * - bypass, bypass_n
+     - out
+     - base-line filter bypass, closed while osc_on is low and for 16 clock
+       cycles after osc_on rises or base2 or extra1 changes
+
+Each of the 13 DAC lines drives one kit buffer inside tail_dac, sized to the
+switch it turns on. The decode is combinational from registers, and only the
+bypass hold counts.
 
 Operating conditions
 --------------------
@@ -146,7 +174,10 @@ Operating conditions
    * - band, capacitor code and logic levels
      - vdd and vss
    * - clock
-     - 32 MHz
+     - 32 MHz, running while osc_on is high and for 16 cycles after en
+       rises and after any band or capacitor code change
+   * - band or capacitor code change
+     - at least three clock cycles before en rises
    * - load
      - the divider's input stage, as in benches/lib/divider_load.spice
 
@@ -173,6 +204,21 @@ en, 234 ns after en in the sign-off runs. If
 code 15 still falls short, the code stays at 15 and shortfall is asserted with
 done. A new calibration needs en to fall and rise again, for example after a
 change of band or capacitor code.
+
+The same logic switches the tail DAC's legs. The code legs follow tailcode
+while osc_on is high, on tail2 in the high band only, the base legs follow
+osc_on and the band, and the low band's extra leg runs from capcode 4 up. The
+base legs' gate line is filtered (500 kOhm into about 15 pF), so a bypass ties
+it to its diode while osc_on is low and for 16 clock cycles (500 ns) after
+osc_on rises or a base leg changes. The hold is a count of clk, so clk must run
+while osc_on is high and for 16 cycles after en rises and after any band or
+capacitor code change. A clock stopped inside the hold leaves the bypass
+closed, and the base line then carries its diode's noise unfiltered. band, c2
+and c3 reach the lines two to three edges after they change, so a band or code
+change must lead en by three cycles. After rst_n rises the logic leaves its
+reset on the second rising edge, and osc_on can rise on the third. In the
+sign-off runs rst_n rises at 0.3 ns, the first clock edge comes at 1 ns and en
+rises at 48.25 ns, half a cycle before the third edge.
 
 The target is set by vtarget. The detector clamps the trough of each
 AC-coupled follower gate, so it reads the peak-to-peak swing of each side,

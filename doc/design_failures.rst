@@ -229,6 +229,16 @@ Leg switches too weak
    Switches of 2 um per 3 units dropped 78 mV at ss_cold with a 0.6 V
    tail; they are now 1 um per unit.
 
+Slow switch lines after the logic left the DAC
+   With the 13 lines' gate trunks run to the far right edge of the drawn
+   tail_dac, each gate line carried about 50 fF of wiring, and the lines
+   driven by buf_1 reached 90% of vdd 2.0 to 2.4 ns after their input at
+   ss_cold (extracted, tail held at 0.3 V). ``bypass_n``'s gate line also
+   ran beside iref with 8.7 fF of coupling. Fix: each gate line has its own
+   trunk just past its row, which brings it to 22 to 43 fF and every line to
+   90% within 1.97 ns, the analog nets are placed first on the bus, and the
+   two bypass buffers, which switch in opposite directions, are placed apart.
+
 Calibration logic and measurements
 ----------------------------------
 
@@ -312,6 +322,23 @@ Reset and disable merged in one condition
 
 Sign-off benches
 ----------------
+
+Bench decode of the DAC lines as behavioural sources
+   The first shared include for benches without the logic decoded the lines
+   with B sources and exponential logic levels, and held the bypass with
+   500 ns transmission lines. A 1.6 us run of the include alone at an 8 ps
+   step took 41 s of analysis, 12.6 s of it without the transmission lines,
+   where a 300 ns deck of one source takes 0.2 s. Fix: XSPICE digital gates
+   between an adc_bridge and a dac_bridge, as the logic's own bridge drives
+   the lines, 2.4 s for the 1.6 us run.
+
+Bench hold that did not restart
+   The XSPICE decode's first hold delayed osc_on, base2 and extra1 by 500 ns
+   and compared each with its delayed copy. A transport delay copies every
+   edge, so osc_on low for less than 500 ns, or two base changes within
+   500 ns, opened the bypass early where the logic's counter restarts. Fix:
+   a change detector on base2, extra1 and a low osc_on feeds a buffer whose
+   inertial 500 ns fall drops a pending release at every new change.
 
 Pushing read from a pin supply that stayed put
    Once the pins and iref took their own bench supply (vpins), the pushing

@@ -446,6 +446,163 @@ the sign-off run of commit ad2dd25 made by ``.ci/run`` on 2026-12-22.
      - Caught by fsm_bench (1504 failures) and by model_agreement_high
        (3.8 to 5.1% at the four corners).
 
+Logic out of the tail DAC
+-------------------------
+
+The fourth review reran the shortened sign-off and read R24 against the plan.
+R24 to R27 and R29 are mended here. R28 is mended as far as this revision
+reaches: the hold counter sits where the power-down's wake-up count can reuse
+it, and the wake-up itself stands in signoff/pending under power_down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R24
+     - The tail DAC held 17 kit logic gates (code gating, the base and
+       extra-leg decode, and an RC-timed 0.5 us bypass hold), which no logic
+       bench, reset test or flow saw, and whose hold time moved with a
+       resistor and a capacitor over corners.
+     - serious
+     - The decode and the hold are in rtl/calibration_fsm.sv. tail_dac keeps
+       its switches and one kit buffer a line, and was redrawn.
+     - fsm_bench and fsm_reset 0, flow 0 violations, setup 3.28 ns, hold
+       0.109 ns (``signoff sim`` fsm and flow). signoff/tail_dac.toml ends
+       SIGNOFF PASS: DRC clean, LVS 118 devices and 19 ports matched,
+       startup 0.201 V worst (ss_hot, band 1). dac_step and the figures in
+       the table below.
+   * - R25
+     - A clock stopped inside the hold freezes the count with the bypass
+       closed, so the base line runs unfiltered.
+     - serious
+     - The decode is combinational from registers. The datasheet and the
+       README require clk to run while osc_on is high and for 16 cycles
+       after en and after any band or capacitor code change.
+     - the logic's testbench stops the clock for 2 us inside the hold, with
+       and without a band change during the stop: the bypass stays closed,
+       the lines hold, and the hold completes once the clock runs.
+   * - R26
+     - band, c2, c3 and rst_n's release entered the count asynchronously,
+       so a change just before an edge could skip or cut the hold, and the
+       flow did not time them.
+     - serious
+     - Two-flop synchronizers on band, c2 and c3, a third register that the
+       lines and the change detection both read, a registered bypass that
+       closes on the same edge as a base line moves, and a reset asserted
+       asynchronously and released on the second edge. The first flops are
+       false-pathed in flow/constraint.sdc. A band or code change leads en
+       by three cycles.
+     - the testbench sweeps band and c2 changes over ±1 ns about an edge in
+       0.1 ns steps (every phase gives a full 16-cycle hold with the bypass
+       closed no later than the base line moves) and checks every line on
+       every edge. The reset test covers every new output with the pins
+       steady, unknown until rst_n rises, or toggling: 0 unknown outputs.
+   * - R27
+     - The gain of R24 in CPU is smaller than the device count suggests,
+       because every line still needs a kit driver.
+     - minor
+     - One kit buffer a line sized to its switch, no second driver stage:
+       buf_4 for the base legs and the 64-unit legs, buf_2 for the 32-unit
+       legs and the extra leg, buf_1 for the 8 and 16-unit legs and the two
+       bypass gates. Each gate is at 90% of vdd within 1.97 ns of its line
+       at ss_cold (extracted).
+     - function run at tt, band 1, capcode 8, alone, in the table below:
+       MOS devices 253 to 157 (tail_dac 152 to 86 with merged fingers),
+       CPU 103.2 to 85.8 s.
+   * - R28
+     - A wake-up count among the registers that a low en clears never runs.
+     - serious
+     - The hold counter has its own registers, cleared only by the reset, so
+       the power-down's wake-up count can use it.
+     - none yet; the wake-up row driven by the logic in d_cosim belongs to
+       the power-down mode, listed in signoff/pending.
+   * - R29
+     - Every bench without the logic lost the decode and the hold, and each
+       would pick its own bypass state.
+     - serious
+     - benches/lib/dac_lines.spice decodes osc_on, the tail code, band, c2
+       and c3 into the 13 lines with XSPICE gates, with the bypass closed
+       while osc_on is low and until 500 ns after osc_on rises or a base
+       line last changed. startup, coverage, the edges search, pushing,
+       trip, model, dac_step and tail_noise use it.
+     - tests/test_dac_lines.py runs the logic's testbench with its vector
+       dump (27,758 vectors in 93 settings, all eight band and c2/c3
+       combinations, osc_on off, in the hold and settled) and the include
+       under ngspice for each setting: no vector differs.
+
+Each bench was run at one corner before (commit af6ca55, with the kit gates in
+the DAC) and after (this revision) with ``signoff sim`` on the extracted core,
+in one session. The function runs of the first row were rerun alone with the
+tool's start-up file and ``rusage all``. The calibrated runs now stop 44.25 ns
+later, because osc_on rises on the third clock edge after rst_n rises instead
+of the first (R26), so the function run has 16% more time points. Other CPU
+figures are with two to eight runs going and are indicative only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Bench and condition
+     - Before
+     - After
+     - Cause of the difference
+   * - function, tt, band 1, capcode 8, alone
+     - 0.6323 V, 4.8717 GHz, code 2, done 234.37 ns, 10.75 mW; 253 MOS
+       devices, 35,784 time points, 119,064 iterations, 103.2 CPU s
+       (284 ns)
+     - 0.6332 V, 4.8716 GHz, code 2, done 234.38 ns, 10.74 mW; 157 MOS
+       devices, 41,366 time points, 135,441 iterations, 85.8 CPU s
+       (328.25 ns), a ratio of 0.83
+     - tail_dac has 66 devices fewer (17 gates became 13 buffers) and the
+       harness's five line buffers (30 devices) are gone; the run is
+       44.25 ns longer
+   * - dac_step, ss_hot
+     - 0.333% and 0.685%, 1.290 and 3.602 mA per tail at codes 0 and 15
+     - 0.170% and 0.712%, 1.290 and 3.601 mA
+     - the code legs now switch through one buffer each
+   * - edges, tt, 4.0 and 5.0 GHz
+     - capcode 9 at 0.6804 V, 0.6299 V, 81.3 dB; capcode 4 at 0.5369 V,
+       0.6591 V, 80.9 dB; done 234.38 ns
+     - capcode 9 at 0.6795 V, 0.6299 V, 81.1 dB; capcode 4 at 0.5345 V,
+       0.6601 V, 82.5 dB; done 234.38 ns
+     - the search point moved within its tolerance
+   * - coverage, tt
+     - 3.6794 to 5.3891 GHz, overlap 116.3 MHz, ratios 0.745 and 1.005
+     - 3.6796 to 5.3903 GHz, overlap 116.4 MHz, ratios 0.745 and 1.005
+     - within 0.03%, the redrawn DAC's wiring
+   * - startup, tt, band 0, band 1, band 0 capcode 3
+     - 0.4076, 0.3627 and 0.3698 V
+     - 0.4075, 0.3634 and 0.3700 V
+     - none
+   * - startup, tail_dac configuration, tt
+     - 0.4489 and 0.3741 V
+     - 0.4484 and 0.3746 V
+     - none
+   * - pushing, tt
+     - 17.8 MHz/V
+     - 21.0 MHz/V
+     - 0.6 MHz more change at 5.05 GHz over 0.2 V. The same runs on the
+       schematics read 18.6 and 19.7 MHz/V, so about a third comes from the
+       circuit and the rest from the redrawn layout; the cause was not
+       isolated further. The stretch limit is 40 MHz/V.
+   * - trip, tt, seeds 1 and 2 at 4.0 and 5.0 GHz
+     - 0.6223 to 0.6244 V and 0.6174 to 0.6192 V
+     - 0.6233 to 0.6244 V and 0.6186 to 0.6192 V
+     - the DAC's mismatch draws fall on other devices
+   * - model, tt
+     - 0.471% and 0.334%, -112.09 dBc/Hz
+     - 0.454% and 0.347%, -112.16 dBc/Hz
+     - none
+   * - tail_noise, tt
+     - 0.0612 nA/sqrt(Hz)
+     - 0.0613 nA/sqrt(Hz)
+     - none
+
 Crossing runs
 -------------
 

@@ -15,9 +15,9 @@ code that reaches the target amplitude.
 ```
     iref, vbias, vtarget                       clk 32 MHz
           |                                         |
-    +-----v------+   tailcode, osc_on   +-----------v-----------+
-    | tail_dac   |<---------------------| calibration_fsm (SV)  |<-- en, rst_n
-    +--+------+--+                      +-----------^-----------+
+    +-----v------+  13 leg and bypass   +-----------v-----------+
+    | tail_dac   |<---------------------| calibration_fsm (SV)  |<-- en, rst_n,
+    +--+------+--+  lines               +-----------^-----------+    band, c2, c3
        |tail1 |tail2 (band)                         | above
     +--v------v--+  primary  +---------------+  +---+--------+
     | vco_core   |===========| peak_detector |->| strongarm  |
@@ -193,8 +193,9 @@ within the plan's 3 minutes.
 | vtune | in | varactor control, 0.3 to 1.5 V |
 | band | in | 0 selects the low band, 1 turns Gm2 on for the high band |
 | c0 to c3 | in | capacitor code of both windings, 0 is the least capacitance |
-| t0 to t3 | in | tail current code, from the calibration logic |
-| osc_on | in | 1 runs the tails, 0 stops the oscillator |
+| base1, base2, extra1 | in | base legs of tail1 and tail2 and the low band's extra leg, from the calibration logic |
+| code1_0 to code1_3, code2_0 to code2_3 | in | code legs of tail1 and tail2, from the calibration logic |
+| bypass, bypass_n | in | base-line filter bypass, closed at 1 (bypass_n at 0), from the calibration logic |
 | iref | in | 20 uA from the bench reference into the DAC |
 | vbias | in | 1.2 V reference for the varactor gates and detector followers |
 | vtarget | in | trough reference of the detector's clamps, 0.75 V; a higher vtarget gives a smaller swing |
@@ -202,8 +203,9 @@ within the plan's 3 minutes.
 | above | out | 1 when the detected amplitude exceeds the target |
 | outp, outn | out | buffer outputs into the divider |
 
-The calibration logic (rtl/calibration_fsm.sv) has the ports below and drives
-the analog blocks through sky130_fd_sc_hd__buf_2.
+The calibration logic (rtl/calibration_fsm.sv) has the ports below. Each of
+its 13 DAC lines drives one kit buffer inside tail_dac, sized to the switch it
+turns on, so no logic gate is left in the analog cells.
 
 | port | direction | function |
 |---|---|---|
