@@ -574,7 +574,7 @@ figures are with two to eight runs going and are indicative only.
    * - coverage, tt
      - 3.6794 to 5.3891 GHz, overlap 116.3 MHz, ratios 0.745 and 1.005
      - 3.6796 to 5.3903 GHz, overlap 116.4 MHz, ratios 0.745 and 1.005
-     - within 0.03%, the redrawn DAC's wiring
+     - none beyond 0.03%
    * - startup, tt, band 0, band 1, band 0 capcode 3
      - 0.4076, 0.3627 and 0.3698 V
      - 0.4075, 0.3634 and 0.3700 V
