@@ -224,6 +224,15 @@ The target is set by vtarget. The detector clamps the trough of each
 AC-coupled follower gate, so it reads the peak-to-peak swing of each side,
 which the tank's common-mode ripple does not move.
 
+Above 5.0 GHz the amplitude is not specified and can exceed 0.8 V, because
+the base current alone sets it there. At ff_cold, band 1, capcode 0, a
+calibration at 0.9 V ends at code 0 with 0.862 V at 5.672 GHz, and moving vtune
+to 1.5 V after done gives 0.866 V at 5.690 GHz with the largest device
+stress at 1.968 V. These figures come from the function bench on the extracted
+core at commit d4d4260, the second run rerun by hand with vtune stepped from
+0.9 to 1.5 V between 300 and 310 ns and read over 410 to 450 ns, outside the
+sign-off.
+
 Performance
 -----------
 

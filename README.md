@@ -129,10 +129,18 @@ limit is as before:
   the same merged netlists, and their LVS still reads the layout.
 - Every transient deck uses KLU (the .noise decks do not, because KLU
   breaks .noise).
-- A calibrated run enables at 4 ns, half a clock ahead of the first edge as
-  before, so done still comes 234.4 ns after enable. The function bench stops
-  at 284 ns and reads its figures over the last 40 ns. The edges bench stops
-  at 344 ns and reads the last 100 ns, which its spectrum needs.
+- The tail DAC holds no logic gate. Its decode and bypass hold run in the
+  calibration logic, which d_cosim simulates at no transistor cost, and each
+  of its 13 lines drives one kit buffer. A whole-circuit run holds 157 MOS
+  devices where it held 253, and the function run at tt, band 1 takes 85.8
+  CPU s alone where it took 103.2 (doc/design_review.rst, Logic out of the
+  tail DAC).
+- A calibrated run releases rst_n at 0.3 ns, starts the clock at 1 ns and
+  enables at 48.25 ns, half a clock ahead of the third edge, on which osc_on
+  rises once the reset synchronizer has let go, so done comes 234.4 ns after
+  enable. The function bench stops at 328.25 ns and reads its figures over
+  the last 40 ns. The edges bench stops at 388.25 ns and reads the last
+  100 ns, which its spectrum needs.
 - The edges search aims each run from the tank capacitance of the last one,
   so it needs two or three 10 ns runs where the bisection took three to
   seven, and it runs at a 4 ps step. The current sensitivity that its code 9
