@@ -274,8 +274,8 @@ Curves
 
 The plots are made by ``make datasheet`` from its own runs of ``signoff sim``
 (coverage at tt, ss_hot and ff_cold, function at tt in band 0 and the model
-at tt) on the extracted core, at commit 4c625ed, whose circuits and the benches
-behind these plots are those of the sign-off run in the table. The
+at tt) on the extracted core, with the circuits and benches of commit
+d4d4260, which are those of the sign-off run in the table. The
 amplitude and phase-noise plots come from the model.
 
 .. figure:: generated_frequency_code.png
