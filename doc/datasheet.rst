@@ -237,8 +237,8 @@ Performance
 -----------
 
 The table holds every row of the sign-off configuration (signoff/jewel_tank.toml
-with its locked limits) as judged in the sign-off run of commit 21f9baa,
-made by ``.ci/run`` on 2026-12-22. The
+with its locked limits) as judged in the sign-off run of commit 603d7a2,
+made by ``.ci/run`` on 2026-12-23. The
 source column says where each figure comes from. The four drawn cells
 (vco_core, cap_bank, varactor_pair and tail_dac) are simulated as extracted
 from their layouts, and the detector, comparator, output buffer and the kit's
@@ -249,14 +249,12 @@ nothing.
 
 .. include:: generated_results.rst
 
-winding_ratio_low is the one row that is missed, 0.654 at ss_hot in that
+winding_ratio_low is the one row that is missed, 0.697 at ss_hot in that
 run. In the low band the secondary is passive, so its amplitude is
 loss-limited below the primary's. It is a row of the project's own design
 review, not of the specification, and it is out of reach for this
-architecture: the three attempts to meet it are recorded in doc/records. In
-that run the row ended in error, because its out_of_reach entries named the
-attempts in words where the tool wants record files; they now name the
-record files, and no whole sign-off has run since.
+architecture: the three attempts to meet it are recorded in doc/records, and
+the row names them, so the sign-off prints it as unmet and out of reach.
 
 Phase noise is a Leeson estimate of the model. ngspice has no periodic noise
 analysis, so the noise factor comes from .noise of the core at its DC

@@ -364,8 +364,9 @@ winding_ratio_low's out_of_reach as sentences
    In both clean-clone runs of this revision the row ended in error ("there
    is no file ..."), because its out_of_reach entries described the three
    attempts in words where the tool wants the records' files. Fix: the
-   records doc/records/winding_ratio_low_*.rst, which the row now names. No
-   whole sign-off has run since.
+   records doc/records/winding_ratio_low_*.rst, which the row now names. The
+   clean-clone run of commit 603d7a2 prints the row as unmet and out of
+   reach.
 
 Five configurations at once
    Starting all five sign-off configurations together put about 50 runs on

@@ -535,6 +535,13 @@ it, and the wake-up itself stands in signoff/pending under power_down.
        combinations, osc_on off, in the hold and settled) and the include
        under ngspice for each setting: no vector differs.
 
+The clean-clone ``.ci/run`` of commit 603d7a2 took 1735 s (28.9 minutes) with
+11,979 ngspice CPU s, the demo's two runs included, against 1972 s and
+13,942 CPU s for commit 21f9baa on a machine of the same kind, so R18's aim
+of 30 minutes is met there. On the machine where the review measured 42
+minutes for af6ca55, the same ratio would give about 37 minutes; that was not
+run.
+
 Each bench was run at one corner before (commit af6ca55, with the kit gates in
 the DAC) and after (this revision) with ``signoff sim`` on the extracted core,
 in one session. The function runs of the first row were rerun alone with the
@@ -561,6 +568,11 @@ figures are with two to eight runs going and are indicative only.
      - tail_dac has 66 devices fewer (17 gates became 13 buffers) and the
        harness's five line buffers (30 devices) are gone; the run is
        44.25 ns longer
+   * - function, tt, band 1, capcode 15 (power row)
+     - 0.6571 V, code 5, 12.74 mW (sign-off run of 21f9baa)
+     - 0.6041 V, code 4, 12.15 mW (sign-off run of 603d7a2)
+     - code 4 now reaches the target by a few mV, so the search stops one
+       code lower
    * - dac_step, ss_hot
      - 0.333% and 0.685%, 1.290 and 3.602 mA per tail at codes 0 and 15
      - 0.170% and 0.712%, 1.290 and 3.601 mA

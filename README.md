@@ -57,8 +57,8 @@ cap_bank, varactor_pair and tail_dac).
 doc/datasheet.rst is the reference manual: ports, operating conditions, the
 calibration sequence, every row with its limit, worst figure, corner and
 source, and the plots made by `make datasheet`. The short table below comes
-from the `signoff run signoff/jewel_tank.toml` of commit 21f9baa, made by
-`.ci/run` in a fresh clone with an empty HOME on 2026-12-22. The four drawn
+from the `signoff run signoff/jewel_tank.toml` of commit 603d7a2, made by
+`.ci/run` in a fresh clone with an empty HOME on 2026-12-23. The four drawn
 core cells (vco_core, cap_bank, varactor_pair and tail_dac) were simulated as
 extracted from their layouts with their fingers merged, and the detector,
 comparator, output buffer and the kit's buffers as schematics, which the
@@ -68,30 +68,28 @@ tool reports as "met on the schematic". The verdict was SIGNOFF OPEN, with
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | coverage_low_end, coverage_high_end | 4.0 and 5.0 GHz reached | 3.879 and 5.165 GHz | ff_cold, ss_hot | extracted core |
-| coverage_no_gap | at least 0 MHz | 97.2 MHz | ss_cold | extracted core |
-| amplitude (4.0 and 5.0 GHz) | 0.5 to 0.8 V | 0.588 V | ss_cold, 4.0 GHz | extracted core |
-| mode_purity | at least 30 dB | 79.2 dB | ff_cold, 4.0 GHz | extracted core |
-| calibration | at most 500 ns | 234.4 ns | ss_cold | extracted core, logic in d_cosim |
+| coverage_no_gap | at least 0 MHz | 97.6 MHz | ss_cold | extracted core |
+| amplitude (4.0 and 5.0 GHz) | 0.5 to 0.8 V | 0.606 V | ss_hot, 4.0 GHz | extracted core |
+| mode_purity | at least 30 dB | 78.7 dB | ff_cold, 5.0 GHz | extracted core |
+| calibration | at most 500 ns | 234.5 ns | ss_cold | extracted core, logic in d_cosim |
 | phase_noise (estimate) | at most -103 dBc/Hz | -109.2 dBc/Hz | ss_cold | model |
-| power (every source into the IP) | at most 18 mW | 12.74 mW | tt, band 1, capcode 15 | extracted core |
-| model_agreement_low, _high | at most 1.5% | 0.92% and 0.33% | ss_cold, tt | model against extracted core |
-| function_tt, function | 0.5 to 0.8 V | 0.632 and 0.577 V | tt, ss_cold | extracted core |
+| power (every source into the IP) | at most 18 mW | 12.15 mW | tt, band 1, capcode 15 | extracted core |
+| model_agreement_low, _high | at most 1.5% | 0.90% and 0.35% | ss_cold, tt | model against extracted core |
+| function_tt, function | 0.5 to 0.8 V | 0.633 and 0.578 V | tt, ss_cold | extracted core |
 | startup | at least 0.1 V | 0.184 V | ss_hot, band 1 | extracted core |
 | fsm_bench, fsm_reset | 0 | 0 and 0 | | RTL in Icarus |
-| flow_routing, flow_setup, flow_hold | 0, at least 0 ns | 0, 3.20 ns, 0.095 ns | slow and fast | OpenROAD flow |
-| phase_noise_stretch, pushing (stretch) | -108 dBc/Hz, 40 MHz/V | -109.2 dBc/Hz, 29.2 MHz/V | ss_cold, ff_cold | model, extracted core |
+| flow_routing, flow_setup, flow_hold | 0, at least 0 ns | 0, 3.28 ns, 0.109 ns | slow and fast | OpenROAD flow |
+| phase_noise_stretch, pushing (stretch) | -108 dBc/Hz, 40 MHz/V | -109.2 dBc/Hz, 33.6 MHz/V | ss_cold, ff_cold | model, extracted core |
 
 The project's own rows from the design reviews are all met except
-winding_ratio_low, 0.654 at ss_hot against 0.9 in the same run, which is out
-of reach for this architecture and listed in signoff/pending. In that run
-the row ended in error, because its out_of_reach entries named the three
-attempts in words where the tool wants record files; they now name the
-records doc/records/winding_ratio_low_*.rst, and no whole sign-off has run
-since. The four planted faults are caught: the logic without its confirming
-step by fsm_bench (1504 failures), the secondary bank's code pins reversed at
-the top level by model_agreement_high (3.7 to 5.0%), a via left out of gm2's
-tail in vco_core by lvs, and tail_dac's base legs at half their units by the
-startup row.
+winding_ratio_low, 0.697 at ss_hot against 0.9 in the same run, which is out
+of reach for this architecture, printed as unmet with the three records
+doc/records/winding_ratio_low_*.rst that its out_of_reach names, and listed
+in signoff/pending. The four planted faults are caught: the logic without its
+confirming step by fsm_bench (1554 failures), the secondary bank's code pins
+reversed at the top level by model_agreement_high (4.3 to 5.1%), a via left
+out of gm2's tail in vco_core by lvs, and tail_dac's base legs at half their
+units by the startup row (0.06 uV at ss_hot).
 
 The drawn cells pass their own configurations (signoff/CELL.toml) in the
 same `.ci/run`: zero DRC errors, an LVS match, and the startup row on the
@@ -103,7 +101,7 @@ extracted parasitic capacitance that the tool reports.
 | vco_core | 1408 um2 | 235 fF | 0.203 V | SIGNOFF PASS |
 | cap_bank | 3443 um2 | 207 fF | 0.184 V | SIGNOFF PASS |
 | varactor_pair | 1397 um2 | 121 fF | 0.197 V | SIGNOFF PASS |
-| tail_dac | 98698 um2 | 6099 fF | 0.200 V | SIGNOFF PASS |
+| tail_dac | 82971 um2 | 5498 fF | 0.201 V | SIGNOFF PASS |
 
 ## Run time
 
@@ -155,43 +153,43 @@ limit is as before:
 Each change was run at one corner before and after, and doc/design_review.rst
 (Sign-off run time and the next stage) lists both figures.
 
-The whole `.ci/run` of commit 21f9baa, in a fresh clone with an empty HOME on
-8 cores, took 1972 s (32.9 minutes), against the aim of 30 minutes and the
-178 minutes of the revision before these changes. The spec check of
-jewel_tank took 1845 s and its faults 95 s, and the drawn cells'
-configurations ran in turn beside it in about 14 minutes. The run time is
-still about 10% over the aim and stands in signoff/pending. The table is the
-`make cpu-table` of that run (ngspice CPU with eight to sixteen runs going).
-The faults' runs are not in it, and nor are Python, the sign-off tool,
-Magic, Netgen, OpenROAD and Icarus.
+The whole `.ci/run` of commit 603d7a2, in a fresh clone with an empty HOME on
+8 cores, took 1735 s (28.9 minutes), within the aim of 30 minutes, against
+1972 s and 13,942 CPU s for commit 21f9baa on the same kind of machine. The
+spec check of jewel_tank took 1591 s and its faults 93 s, and the drawn
+cells' configurations and the demo ran in turn beside it in 11 minutes. The
+table is the `make cpu-table` of that run (ngspice CPU with eight to sixteen
+runs going). The faults' runs are not in it, and nor are Python, the
+sign-off tool, Magic, Netgen, OpenROAD and Icarus.
 
 | configuration | bench | runs | CPU s | CPU s a run, mean | largest |
 |---|---|---|---|---|---|
-| cap_bank | startup | 8 | 398 | 50 | 57 |
-| jewel_tank | comparator | 4 | 35 | 9 | 10 |
-| jewel_tank | coverage | 4 | 1806 | 452 | 480 |
-| jewel_tank | dac_step | 4 | 82 | 20 | 21 |
-| jewel_tank | detector | 4 | 187 | 47 | 49 |
-| jewel_tank | edges | 24 | 4696 | 196 | 234 |
+| cap_bank | startup | 8 | 356 | 44 | 54 |
+| demo | function | 2 | 237 | 118 | 121 |
+| jewel_tank | comparator | 4 | 45 | 11 | 14 |
+| jewel_tank | coverage | 4 | 1492 | 373 | 384 |
+| jewel_tank | dac_step | 4 | 40 | 10 | 12 |
+| jewel_tank | detector | 4 | 234 | 58 | 64 |
+| jewel_tank | edges | 24 | 3729 | 155 | 200 |
 | jewel_tank | flow | 1 | no ngspice run | | |
 | jewel_tank | fsm | 1 | no ngspice run | | |
-| jewel_tank | function | 20 | 2656 | 133 | 174 |
-| jewel_tank | model | 4 | 378 | 94 | 96 |
-| jewel_tank | pushing | 5 | 93 | 19 | 20 |
-| jewel_tank | startup | 12 | 492 | 41 | 50 |
+| jewel_tank | function | 20 | 2474 | 124 | 155 |
+| jewel_tank | model | 4 | 302 | 75 | 82 |
+| jewel_tank | pushing | 5 | 66 | 13 | 16 |
+| jewel_tank | startup | 12 | 377 | 31 | 37 |
 | jewel_tank | tail_noise | 4 | 3 | 1 | 1 |
-| jewel_tank | trip | 180 | 1771 | 10 | 16 |
-| tail_dac | startup | 8 | 440 | 55 | 61 |
-| varactor_pair | startup | 8 | 393 | 49 | 54 |
-| vco_core | startup | 8 | 514 | 64 | 68 |
-| all | | 299 | 13942 | | |
+| jewel_tank | trip | 180 | 1607 | 9 | 13 |
+| tail_dac | startup | 8 | 289 | 36 | 41 |
+| varactor_pair | startup | 8 | 330 | 41 | 48 |
+| vco_core | startup | 8 | 399 | 50 | 54 |
+| all | | 301 | 11979 | | |
 
-The run before it, of commit 3eb4c5a with coverage and the edges search at a
-3 ps step, coverage's sweeps side by side, the edges bench's code 9 run and
-all five configurations started at once, took 1986 s and 14071 CPU s. The
-machine is busy throughout either way, so the wall time follows the total
-CPU. One whole-circuit run costs 112 to 174 CPU s among seven or more others,
-within the plan's 3 minutes.
+A whole-circuit run holds 157 MOS devices: 147 in the analog top with the
+four drawn cells' fingers merged (86 of them in tail_dac), one kit buffer for
+the clock and four in the divider's load. A function run costs 124 CPU s on
+average and 155 at most among seven or more others, within the plan's 3
+minutes. The machine is busy throughout, so the wall time follows the total
+CPU.
 
 ## Ports
 
