@@ -571,8 +571,9 @@ figures are with two to eight runs going and are indicative only.
    * - function, tt, band 1, capcode 15 (power row)
      - 0.6571 V, code 5, 12.74 mW (sign-off run of 21f9baa)
      - 0.6041 V, code 4, 12.15 mW (sign-off run of 603d7a2)
-     - code 4 now reaches the target by a few mV, so the search stops one
-       code lower
+     - the comparator now finds code 4 above the target, so the search
+       stops one code lower; the amplitude stays inside the window, and
+       which part of the DAC change moved code 4 across was not isolated
    * - dac_step, ss_hot
      - 0.333% and 0.685%, 1.290 and 3.602 mA per tail at codes 0 and 15
      - 0.170% and 0.712%, 1.290 and 3.601 mA
