@@ -588,6 +588,10 @@ figures are with two to eight runs going and are indicative only.
      - 3.6794 to 5.3891 GHz, overlap 116.3 MHz, ratios 0.745 and 1.005
      - 3.6796 to 5.3903 GHz, overlap 116.4 MHz, ratios 0.745 and 1.005
      - none beyond 0.03%
+   * - coverage, ss_hot, low-band winding ratio (sign-off runs)
+     - 0.654 (21f9baa)
+     - 0.697 (603d7a2)
+     - not isolated; the row stays out of reach either way
    * - startup, tt, band 0, band 1, band 0 capcode 3
      - 0.4076, 0.3627 and 0.3698 V
      - 0.4075, 0.3634 and 0.3700 V
@@ -596,9 +600,9 @@ figures are with two to eight runs going and are indicative only.
      - 0.4489 and 0.3741 V
      - 0.4484 and 0.3746 V
      - none
-   * - pushing, tt
-     - 17.8 MHz/V
-     - 21.0 MHz/V
+   * - pushing, tt, and ff_cold in the sign-off runs
+     - 17.8 MHz/V; 29.2 MHz/V at ff_cold (21f9baa)
+     - 21.0 MHz/V; 33.6 MHz/V at ff_cold (603d7a2)
      - 0.6 MHz more change at 5.05 GHz over 0.2 V. The same runs on the
        schematics read 18.6 and 19.7 MHz/V, so about a third comes from the
        circuit and the rest from the redrawn layout; the cause was not
