@@ -100,6 +100,21 @@ shell sh {root}/scripts/ngspice_cpu.sh
 .end
 """
 
+# band and code pins, decoded into the tail DAC's lines as the logic does
+DAC_PINS = """\
+vband band 0 {{band * vdd}}
+vc2 c2 0 {{vdd * (floor(capcode / 4) - 2 * floor(capcode / 8))}}
+vc3 c3 0 {{vdd * floor(capcode / 8)}}
+vosc_on osc_on_drive 0 {{vdd}}
+vt0 t0_drive 0 {{vdd * (tailcode - 2 * floor(tailcode / 2))}}
+vt1 t1_drive 0 {{vdd * (floor(tailcode / 2) - 2 * floor(tailcode / 4))}}
+vt2 t2_drive 0 {{vdd * (floor(tailcode / 4) - 2 * floor(tailcode / 8))}}
+vt3 t3_drive 0 {{vdd * floor(tailcode / 8)}}
+.include {root}/benches/lib/dac_lines.spice
+xdac vdd 0 iref base1 base2 extra1 code1_0 code1_1 code1_2 code1_3 code2_0 code2_1 code2_2 code2_3
++ bypass bypass_n tail1 tail2 vbn tail_dac
+"""
+
 # everything on the windings but the transformer, banks and varactors, as the top places it
 CORE_CIRCUIT = """\
 .include {root}/benches/lib/divider_load.spice
@@ -110,21 +125,11 @@ vbias_source vbias_ref 0 1.2
 rbias_source vbias_ref vbias 200
 vtarget_source vtarget_ref 0 0.75
 rtarget_source vtarget_ref vtarget 200
-vband band 0 {{band * vdd}}
-vc2 c2 0 {{vdd * (floor(capcode / 4) - 2 * floor(capcode / 8))}}
-vc3 c3 0 {{vdd * floor(capcode / 8)}}
-vosc_on osc_on_drive 0 {{vdd}}
-vt0 t0_drive 0 {{vdd * (tailcode - 2 * floor(tailcode / 2))}}
-vt1 t1_drive 0 {{vdd * (floor(tailcode / 2) - 2 * floor(tailcode / 4))}}
-vt2 t2_drive 0 {{vdd * (floor(tailcode / 4) - 2 * floor(tailcode / 8))}}
-vt3 t3_drive 0 {{vdd * floor(tailcode / 8)}}
-.include {root}/benches/lib/dac_lines.spice
 vclock clk 0 0
 xcore p1 n1 p2 n2 core_tail1 core_tail2 band vdd 0 vco_core
 vtail1 core_tail1 tail1 0
 vtail2 core_tail2 tail2 0
-xdac vdd 0 iref base1 base2 extra1 code1_0 code1_1 code1_2 code1_3 code2_0 code2_1 code2_2 code2_3
-+ bypass bypass_n tail1 tail2 vbn tail_dac
+""" + DAC_PINS + """\
 xdetector vdd 0 p1 n1 vbias vtarget vbn det rep peak_detector
 xcomparator vdd 0 clk det rep above strongarm
 xbuffer vdd 0 p1 n1 vbn outp outn output_buffer
@@ -177,18 +182,7 @@ shell sh {root}/scripts/ngspice_cpu.sh
 """
 
 # the DAC with its pins driven and both tails held through current sensors
-DAC_DRIVE = """\
-vband band 0 {{band * vdd}}
-vc2 c2 0 {{vdd * (floor(capcode / 4) - 2 * floor(capcode / 8))}}
-vc3 c3 0 {{vdd * floor(capcode / 8)}}
-vosc_on osc_on_drive 0 {{vdd}}
-vt0 t0_drive 0 {{vdd * (tailcode - 2 * floor(tailcode / 2))}}
-vt1 t1_drive 0 {{vdd * (floor(tailcode / 2) - 2 * floor(tailcode / 4))}}
-vt2 t2_drive 0 {{vdd * (floor(tailcode / 4) - 2 * floor(tailcode / 8))}}
-vt3 t3_drive 0 {{vdd * floor(tailcode / 8)}}
-.include {root}/benches/lib/dac_lines.spice
-xdac vdd 0 iref base1 base2 extra1 code1_0 code1_1 code1_2 code1_3 code2_0 code2_1 code2_2 code2_3
-+ bypass bypass_n tail1 tail2 vbn tail_dac
+DAC_DRIVE = DAC_PINS + """\
 vhold hold 0 {hold}
 vsense1 hold tail1 0
 vsense2 hold tail2 0
