@@ -157,8 +157,11 @@ The whole `.ci/run` of commit 603d7a2, in a fresh clone with an empty HOME on
 8 cores, took 1735 s (28.9 minutes), within the aim of 30 minutes, against
 1972 s and 13,942 CPU s for commit 21f9baa on the same kind of machine. The
 spec check of jewel_tank took 1591 s and its faults 93 s, and the drawn
-cells' configurations and the demo ran in turn beside it in 11 minutes. The
-table is the `make cpu-table` of that run (ngspice CPU with eight to sixteen
+cells' configurations and the demo ran in turn beside it in 11 minutes. A
+second clean-clone run, of commit 3c45d92 (docs and a tidier model bench on
+the same circuits), took 1445 s and 9,894 CPU s with the same figures, so
+the time varies by about 20% from run to run on one machine. The
+table is the `make cpu-table` of the first run (ngspice CPU with eight to sixteen
 runs going). The faults' runs are not in it, and nor are Python, the
 sign-off tool, Magic, Netgen, OpenROAD and Icarus.
 
