@@ -88,8 +88,9 @@ Ports
      - 1.2 V reference for the varactor gates and detector followers
    * - vtarget
      - in
-     - trough reference of the detector clamps, 0.75 V; a higher vtarget
-       gives a smaller amplitude
+     - trough reference of the detector clamps, 0.75 V from a source of at
+       most 200 Ohm, sinking 5.25 to 5.41 uA; a higher vtarget gives a smaller
+       amplitude
    * - clk
      - in
      - 32 MHz clock of the comparator and the calibration logic
@@ -181,8 +182,8 @@ Operating conditions
    * - load
      - the divider's input stage, as in benches/lib/divider_load.spice
 
-Every device of the tank stays within 1.98 V across each pair of its
-terminals at every corner, including warm-up at code 8.
+Every device of the tank stays within 1.98 V across gate and source, gate and
+drain, and drain and source at every corner, including warm-up at code 8.
 
 The power figure counts every source into the IP: the supply, the band and
 code pins and iref (from the bench's own pin supply), vbias, vtarget and
@@ -223,6 +224,18 @@ rises at 48.25 ns, half a cycle before the third edge.
 The target is set by vtarget. The detector clamps the trough of each
 AC-coupled follower gate, so it reads the peak-to-peak swing of each side,
 which the tank's common-mode ripple does not move.
+
+vtarget is not a high-impedance input: it sinks the current of the clamp
+line, 5.25 uA at ss_cold and ff_cold, 5.34 uA at tt and 5.41 uA at ss_hot, and
+the same within 0.02 uA while the oscillator is off. A source resistance
+raises vtarget by that current times the resistance, and so lowers the
+calibrated amplitude. The sign-off benches drive vtarget through 200 Ohm, so
+the specified figures hold for a source of at most 200 Ohm. The currents come
+from the function bench at band 1, capcode 8 and vtune 0.9 V at commit
+fee5eb3, without mismatch (drawn cells extracted, the detector from its
+schematic), rerun by hand outside the sign-off with the current into the
+vtarget source averaged over the last 40 ns, and over 20 to 48 ns before en
+rises.
 
 Above 5.0 GHz the amplitude is not specified and can exceed 0.8 V, because
 the base current alone sets it there. At ff_cold, band 1, capcode 0, a

@@ -207,7 +207,7 @@ CPU.
 | bypass, bypass_n | in | base-line filter bypass, closed at 1 (bypass_n at 0), from the calibration logic |
 | iref | in | 20 uA from the bench reference into the DAC |
 | vbias | in | 1.2 V reference for the varactor gates and detector followers |
-| vtarget | in | trough reference of the detector's clamps, 0.75 V; a higher vtarget gives a smaller swing |
+| vtarget | in | trough reference of the detector's clamps, 0.75 V from a source of at most 200 Ohm, sinking 5.25 to 5.41 uA; a higher vtarget gives a smaller swing |
 | clk | in | 32 MHz clock of the comparator and the calibration logic |
 | above | out | 1 when the detected amplitude exceeds the target |
 | outp, outn | out | buffer outputs into the divider |
@@ -229,6 +229,12 @@ turns on, so no logic gate is left in the analog cells.
 | extra1 | out | the low band's extra leg on tail1, on from capcode 4 up |
 | code1[3:0], code2[3:0] | out | code legs of tail1 and tail2, tail2's in the high band only |
 | bypass, bypass_n | out | base-line bypass, closed at 1 (bypass_n at 0) while osc_on is low and for 16 clock cycles after osc_on rises or base2 or extra1 changes |
+
+vtarget sinks the clamp line's current, 5.25 to 5.41 uA at the four corners
+in function runs at band 1 and capcode 8 of commit fee5eb3 without mismatch,
+read by hand (datasheet, Calibration sequence). A source resistance raises vtarget by that
+current times the resistance and lowers the calibrated swing, and the sign-off
+benches drive vtarget through 200 Ohm.
 
 A band or capacitor code change must lead en by three clock cycles. The bypass
 hold is a count of clk, so clk must run while osc_on is high and for 16 cycles
