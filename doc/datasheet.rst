@@ -230,7 +230,8 @@ line, 5.25 uA at ss_cold and ff_cold, 5.34 uA at tt and 5.41 uA at ss_hot, and
 the same within 0.02 uA while the oscillator is off. A source resistance
 raises vtarget by that current times the resistance, and so lowers the
 calibrated amplitude. The sign-off benches drive vtarget through 200 Ohm, so
-the specified figures hold for a source of at most 200 Ohm. The currents come
+the specified figures hold for a source of at most 200 Ohm, which moves
+vtarget by at most 1.1 mV. The currents come
 from the function bench at band 1, capcode 8 and vtune 0.9 V at commit
 fee5eb3, without mismatch (drawn cells extracted, the detector from its
 schematic), rerun by hand outside the sign-off with the current into the

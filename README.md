@@ -230,11 +230,10 @@ turns on, so no logic gate is left in the analog cells.
 | code1[3:0], code2[3:0] | out | code legs of tail1 and tail2, tail2's in the high band only |
 | bypass, bypass_n | out | base-line bypass, closed at 1 (bypass_n at 0) while osc_on is low and for 16 clock cycles after osc_on rises or base2 or extra1 changes |
 
-vtarget sinks the clamp line's current, 5.25 to 5.41 uA at the four corners
-in function runs at band 1 and capcode 8 of commit fee5eb3 without mismatch,
-read by hand (datasheet, Calibration sequence). A source resistance raises vtarget by that
-current times the resistance and lowers the calibrated swing, and the sign-off
-benches drive vtarget through 200 Ohm.
+The vtarget current comes from function runs at band 1 and capcode 8 at the
+four corners without mismatch (commit fee5eb3, drawn cells extracted, the
+detector from its schematic), read by hand; the datasheet's Calibration
+sequence gives each corner and the run.
 
 A band or capacitor code change must lead en by three clock cycles. The bypass
 hold is a count of clk, so clk must run while osc_on is high and for 16 cycles
